@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 .PHONY: all netlist rtl die test signoff pytest clean record-settle
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: build/xschem/puf_cell.spice
 
@@ -33,11 +33,22 @@ pytest:
 signoff: all
 	signoff run $(CONFIG)
 
-# the verdict is signoff's last line; the open items are printed after it whatever it says
+# the verdict is signoff's last line of each configuration; the open items are printed after them
 test: all pytest
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; for config in signoff/cmp_core.toml $(CONFIG); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$status
+
+# cmp_core drawn by its Magic script; LVS reads the core and its two blocks from one joined file
+.PHONY: layout
+layout: build/layout/cmp_core.gds
+
+build/layout/cmp_core.gds: layout/cmp_core.tcl analog/cmp_core.spice analog/sa_latch.spice analog/trim_dac.spice
+	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/cmp_core.gds
+	cat analog/cmp_core.spice analog/sa_latch.spice analog/trim_dac.spice > build/layout/cmp_core.spice
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cmp_core.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	grep -q '^cmp_core bbox' build/layout/magic.log && test -s $@
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-.subckt puf_array ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr fl test v1 v2 vss
+.subckt puf_array ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr fl test v1 v2 vdd vss
 
 * cell pairs, a on v1, b on v2
 xa0 ch0 v1 fl vss puf_cell
@@ -70,10 +70,23 @@ xb31 ch31 v2 fl vss puf_cell
 xr1 chr vrep fl vss puf_cell
 xr2 chr vrep fl vss puf_cell
 
-* test switches
-* hv: off leakage onto the buses
-xs1 v1 test vrep vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-xs2 v2 test vrep vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+* test switches: cmos gates, conduct at 0.13-0.8 v at every corner (dr-13)
+* lv 0.3/0.13: <= 36 kohm where the level sits; minimum l leaks least (halo)
+* gated by chr, not test: they open as chr falls at the sampling edge, so the
+* buses float through the decision as in a read and the trim sees the latch's
+* kickback on them (tied together, the kick's mismatch never reached the trim)
+xs1n v1 chr vrep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xs1p v1 chrb vrep vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xs2n v2 chr vrep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xs2p v2 chrb vrep vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+* complements of test and chr; hv: off under full vdd in standby
+xtp testb test vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+xtn testb test vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+xcp chrb chr vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+xcn chrb chr vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+* vrep held at ground while reading: kicked below it, the off gates leak 1-3 nA
+* a bus at ff/85 c; at 0, 0.38 nA. hv: no leakage in test mode
+xcl vrep testb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
 * wire loads
 * v1, v2: 100 um metal2 past 32 cells at 0.075 fF/um

@@ -23,7 +23,6 @@ NOMINAL_STEP = 1.25e-3
 KINDS = ("plus", "minus", "read")
 SHIFTS = {"plus": die.MARGIN, "minus": -die.MARGIN, "read": 0}
 HOST = re.compile(r"^\s*host\s+(.*?)\s*$", re.M)
-SIG_CMP = "@n.xtop.xcmp.xlatch.xm1.nsg13_lv_pmos[delvto]"
 SIG_CELL = "@n.xtop." + die.CELL_SIGNATURE[len("@n."):]
 SOURCES = ["rtl/trim_fsm.sv", "rtl/puf_ctrl.sv", "tb/chip_host.sv"]
 
@@ -126,6 +125,9 @@ def transient_deck(vdd, vvp):
              f"vclk sclk 0 pulse(0 {vdd} {START:.4e} 150p 150p 49.85n 100n)",
              "xrclk sclk clkr 0 rppd w=0.5u l=2u",
              "xbclk clk clkr vdd 0 sg13g2_buf_4",
+             "* fl held high for the operating point: with clk low the latch - fl - buses loop has no",
+             "* solution there at slow (fl rises on the latch's decision)",
+             f".ic v(xtop.fl)={vdd}",
              "* resp loaded by the logic's input",
              "xbresp resp_d resp vdd 0 sg13g2_buf_1",
              "ain [ clk resp_d ] [ d_clk d_resp ] sense",
@@ -141,8 +143,10 @@ def transient_deck(vdd, vvp):
               "* every logic output through a kit buffer"]
     lines += [f"xb_{pin} {pin} {pin}_in vdd 0 sg13g2_buf_1" for pin in pins]
     stop = START + CYCLES * PERIOD
+    # reltol 1e-3 gave the same code and all 96 answers as 1e-4 on tt die 1, in two thirds of the time
+    lines.append(".option reltol=1e-3")
     control = ["set noaskquit", "save v(clk)",
-               f"let sig = {SIG_CMP} * 1000", "echo sig_cmp = $&sig",
+               f"let sig = {latch.signature('xtop.xcmp')} * 1000", "echo sig_cmp = $&sig",
                f"let sig = {SIG_CELL} * 1000", "echo sig_cell = $&sig",
                f"tran 0.1n {stop:.4e} 0 0.5n"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"

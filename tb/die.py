@@ -2,8 +2,9 @@
 
 The array deck instantiates cmp_core, puf_array, the 33 challenge drivers and the flush driver in the
 order of sawgrass_top, so a seed draws the same die here as in the whole circuit. The latch is held in
-reset and loads the buses. Each pair is read in its own 10 MHz cycle and V1 - V2 is taken where the
-clock crosses half the supply on its way down (the sampling edge).
+reset and loads the buses. Each pair is read in its own cycle and V1 - V2 is taken at the sampling edge,
+as the clock starts to fall (SAMPLE).
+The last cycles run in test mode and give the replica level and each bus against it.
 """
 
 import re
@@ -16,76 +17,96 @@ import spice  # noqa: E402
 
 PAIRS = 32
 REPLICA_CYCLES = 2
-# 50 ns of evaluation as in operation; the low phase is cut to 20 ns, since the flush ends within
-# 9 ns of the falling edge at every corner and the next read starts from flushed buses either way
+# 50 ns of evaluation as in operation; the latch is held in reset as the buses' load and a bench buffer
+# holds fl_drv's decision input high, so FL follows the clock's fall and the low phase is cut to 20 ns.
+# Deciding in the deck cost five times the run time (up to 35 ns a decision at fast, 85 C, with a 0.5 ns
+# step); the flush after the real decision is shown by the flush bench and the whole-circuit transient
 PERIOD = 70e-9
 HIGH = 50e-9
 START = 20e-9
 EDGE = 0.15e-9
 MARGIN = 7
+# V1 - V2 is taken as the clock starts to fall (90 % of the supply), before the latch's tail conducts: from
+# there on its kickback moves the buses, which the latch decks already see through the bus impedance
+SAMPLE = 0.9
 CELL_SIGNATURE = "@n.xarray.xa0.xm1.nsg13_lv_nmos[delvto]"
 READ = re.compile(r"^\s*read\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
 REPLICA = re.compile(r"^\s*replica\s+(\d+)\s+(\S+)\s*$", re.M)
+TEST = re.compile(r"^\s*test\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+UNFLUSHED = re.compile(r"^\s*unflushed\s+(\d+)\s+(\d+)\s*$", re.M)
 
 
 class DieFailed(ValueError):
     pass
 
 
-def _pulses(cycles, level="{vdd}"):
-    """PWL points of a clock high for HIGH in each listed cycle."""
-    points = ["0 0"]
+def _pulses(cycles, level="{vdd}", start_high=False):
+    """PWL points of a clock high for HIGH in each listed cycle, optionally high for the first EDGE too."""
+    points = [f"0 {level}", f"{EDGE:.4e} 0"] if start_high else ["0 0"]
     for cycle in cycles:
         rise = START + cycle * PERIOD
         points += [f"{rise:.4e} 0", f"{rise + EDGE:.4e} {level}", f"{rise + HIGH:.4e} {level}", f"{rise + HIGH + EDGE:.4e} 0"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def array_deck(conditions):
-    """Deck body reading all pairs once at each (vdd, temp) in turn, on one mismatch draw.
+def array_deck(conditions, pairs=PAIRS):
+    """Deck body reading the first `pairs` pairs once at each (vdd, temp) in turn, on one mismatch draw.
 
-    After the pairs, two cycles in test mode take the replica level on both buses."""
+    After the pairs, two cycles in test mode take the replica level on both buses, V1 - V2 and each
+    bus against vrep at the sampling edge."""
     vdd = conditions[0][0]
-    lines = [spice.head(["cmp_core", "puf_array"]),
+    lines = [spice.head(["cmp_core", "puf_array", "ch_drv", "fl_drv"]),
              "* prefix of sawgrass_top",
              "xcmp v1 v2 clkl lo lo lo lo lo lo test outp outn vdd 0 cmp_core",
-             "xarray " + " ".join(f"ch{k}" for k in range(PAIRS)) + " chr fl test v1 v2 0 puf_array"]
+             "xarray " + " ".join(f"ch{k}" for k in range(PAIRS)) + " chr fl test v1 v2 vdd 0 puf_array"]
     lines += [f"xch{k} en{k} ch{k} vdd 0 ch_drv" for k in range(PAIRS)]
-    lines += ["xchr chr_en chr vdd 0 ch_drv", "xfl clk fl vdd 0 fl_drv",
+    lines += ["xchr chr_en chr vdd 0 ch_drv", "xfl clk decided lo fl vdd 0 fl_drv",
               "* supplies", f".param vread={vdd}", "vdd vdd 0 {vread}", "vdig vdig 0 {vread}",
               "* drive through kit buffers", "xblo lo 0 vdig 0 sg13g2_buf_1", "xbclkl clkl vdig vdig 0 sg13g2_buf_1",
+              "xbdecided decided vdig vdig 0 sg13g2_buf_1",
               "xbclk clk sclk vdig 0 sg13g2_buf_1", "xbchr chr_en schr vdig 0 sg13g2_buf_1",
               "xbtest test stest vdig 0 sg13g2_buf_1"]
-    replica = range(PAIRS, PAIRS + REPLICA_CYCLES)
-    first = START + PAIRS * PERIOD - (PERIOD - HIGH) / 2
+    replica = range(pairs, pairs + REPLICA_CYCLES)
+    first = START + pairs * PERIOD - (PERIOD - HIGH) / 2
     # a select line's driver is a 2 kohm poly resistor: 32 stdcell buffers would cost a third of the run
     lines += [f"xren{k} sen{k} en{k} 0 rppd w=0.5u l=4u" for k in range(PAIRS)]
-    lines += ["vclk sclk 0 " + _pulses(range(PAIRS + REPLICA_CYCLES), "{vread}"), "vchr schr 0 " + _pulses(replica, "{vread}"),
+    # the clock starts high: with it low the operating point fails at slow (latch - fl - buses loop)
+    lines += ["vclk sclk 0 " + _pulses(range(pairs + REPLICA_CYCLES), "{vread}", start_high=True), "vchr schr 0 " + _pulses(replica, "{vread}"),
               f"vtest stest 0 pwl(0 0 {first:.4e} 0 {first + EDGE:.4e} {{vread}})"]
-    lines += [f"ven{k} sen{k} 0 " + _pulses([k], "{vread}") for k in range(PAIRS)]
+    lines += [f"ven{k} sen{k} 0 " + (_pulses([k], "{vread}") if k < pairs else "0") for k in range(PAIRS)]
     lines += [f'.include "{spice.KIT_STDCELLS}"']
-    stop = START + (PAIRS + REPLICA_CYCLES) * PERIOD
+    stop = START + (pairs + REPLICA_CYCLES) * PERIOD
     # reltol 1e-3 and a 1 ns step moved V1 - V2 by under 0.05 mV against 1e-4 and 0.5 ns, in a third of the time
     lines += [".option reltol=1e-3"]
-    control = ["set noaskquit", "save v(v1) v(v2) v(clk)", f"let sig = {CELL_SIGNATURE} * 1000", "echo sig_cell = $&sig"]
+    control = ["set noaskquit", "save v(v1) v(v2) v(clk) v(fl) v(xarray.vrep)", f"let sig = {CELL_SIGNATURE} * 1000", "echo sig_cell = $&sig"]
     for index, (supply, temp) in enumerate(conditions):
         control += [f"alterparam vread = {supply}", "reset", f"option temp={temp}",
                     f"tran 0.05n {stop:.4e} 0 1n"]
-        for k in range(PAIRS):
-            control += [f"meas tran te{k} when v(clk)={supply / 2} fall=1 from={START + k * PERIOD:.4e}",
+        for k in range(pairs):
+            control += [f"meas tran te{k} when v(clk)={SAMPLE * supply:.4g} fall=1 from={START + k * PERIOD:.4e}",
                         f"meas tran va{k} find v(v1) at=te{k}", f"meas tran vb{k} find v(v2) at=te{k}",
                         f"let dv = va{k} - vb{k}", f"let cm = (va{k} + vb{k}) / 2",
                         f"echo read {index} {k} $&dv $&cm"]
-        last = PAIRS + REPLICA_CYCLES - 1
-        control += [f"meas tran tr when v(clk)={supply / 2} fall=1 from={START + last * PERIOD:.4e}",
+        # a cycle without a flush would leave the next read on charged buses
+        for k in range(pairs + REPLICA_CYCLES):
+            fall = START + k * PERIOD + HIGH
+            control += [f"meas tran fm{k} max v(fl) from={fall:.4e} to={fall + PERIOD - HIGH - 0.5e-9:.4e}",
+                        f"if fm{k} < {supply / 2}", f"echo unflushed {index} {k}", "end"]
+        last = pairs + REPLICA_CYCLES - 1
+        control += [f"meas tran tr when v(clk)={SAMPLE * supply:.4g} fall=1 from={START + last * PERIOD:.4e}",
                     "meas tran ra find v(v1) at=tr", "meas tran rb find v(v2) at=tr", "let level = (ra + rb) / 2",
-                    f"echo replica {index} $&level", f"let sig = {CELL_SIGNATURE} * 1000", f"echo signature {index} $&sig",
+                    "meas tran rr find v(xarray.vrep) at=tr", "let d12 = ra - rb", "let d1r = ra - rr", "let d2r = rb - rr",
+                    f"echo replica {index} $&level", f"echo test {index} $&d12 $&d1r $&d2r", f"let sig = {CELL_SIGNATURE} * 1000", f"echo signature {index} $&sig",
                     "destroy all"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
 def parse_reads(text, conditions):
-    """{condition index: [(dv, cm)] * PAIRS} and {condition index: replica level}; every read must be there once."""
+    """{condition index: [(dv, cm)] * PAIRS} and {condition index: replica level}; every read must be there once.
+
+    A cycle whose flush never rose fails the die."""
+    for index, cycle in UNFLUSHED.findall(text):
+        raise DieFailed(f"condition {conditions[int(index)]}: no flush after cycle {cycle}")
     found = {}
     for index, pair, dv, cm in READ.findall(text):
         try:
@@ -113,15 +134,62 @@ def parse_reads(text, conditions):
     return reads, replicas
 
 
+def parse_test(text, conditions):
+    """{condition index: (V1 - V2, V1 - vrep, V2 - vrep)} at the last sampling edge in test mode."""
+    found = {}
+    for index, *values in TEST.findall(text):
+        try:
+            triple = tuple(float(value) for value in values)
+        except ValueError:
+            raise DieFailed(f"garbled test-mode levels at condition {index}: {' '.join(values)}") from None
+        if int(index) in found:
+            raise DieFailed(f"test-mode levels twice at condition {index}")
+        found[int(index)] = triple
+    if sorted(found) != list(range(len(conditions))):
+        raise DieFailed("test-mode levels are missing")
+    return found
+
+
+def print_test(levels, conditions):
+    """Each condition on a line of its own, then the largest of each figure in mV (sign kept)."""
+    for index, (supply, temp) in enumerate(conditions):
+        dv, one, two = (1e3 * value for value in levels[index])
+        print(f"test mode at {supply:g} V, {temp:g} C: v1-v2 {dv:.4f} mV, v1-vrep {one:.4f} mV, v2-vrep {two:.4f} mV")
+    for position, figure in enumerate(("test_dv_mv", "v1_vrep_mv", "v2_vrep_mv")):
+        worst = max((levels[index][position] for index in levels), key=abs)
+        print(f"{figure} = {1e3 * worst:.4f}")
+
+
 def read_array(conditions, name="array"):
-    """Pair differences and common modes, replica levels and the array's signature."""
+    """Pair differences and common modes, replica levels and the array's signature.
+
+    Prints the test-mode levels (V1 - V2 and each bus against vrep) of every condition."""
     found, text = spice.run(name, array_deck(conditions))
     signature, = spice.need(found, "sig_cell", where=name)
     drawn = set(re.findall(r"(?m)^\s*signature\s+\d+\s+(\S+)\s*$", text))
     if len(drawn) != 1 or abs(float(drawn.pop()) - signature) > 1e-9:
         raise DieFailed(f"{name}: the mismatch draw changed between conditions")
     reads, replicas = parse_reads(text, conditions)
+    print_test(parse_test(text, conditions), conditions)
     return reads, replicas, signature
+
+
+def replica_levels(conditions, name="replica"):
+    """The die's replica level at each (vdd, temp): both buses in test mode at the sampling edge.
+
+    The array deck with no pair read, so the two test-mode cycles alone."""
+    found, text = spice.run(name, array_deck(conditions, pairs=0))
+    for index, cycle in UNFLUSHED.findall(text):
+        raise DieFailed(f"condition {conditions[int(index)]}: no flush after cycle {cycle}")
+    levels = {}
+    for index, level in REPLICA.findall(text):
+        try:
+            levels[int(index)] = float(level)
+        except ValueError:
+            raise DieFailed(f"garbled replica level at condition {index}: {level}") from None
+    if sorted(levels) != list(range(len(conditions))):
+        raise DieFailed(f"{name}: a replica level is missing")
+    return [levels[index] for index in range(len(conditions))]
 
 
 def interpolate(points, x):

@@ -1,12 +1,11 @@
 """Enrol bench: trim and enrol one die at 27 C and 1.2 V, then read it over the supply and temperature grid.
 
 Pair differences come from the array deck, thresholds from cmp_core at each pair's own common mode, and
-the latch noise is a seeded draw sized from .noise at each condition (an estimate, since ngspice has no
-periodic noise analysis).
+the noise is a seeded draw sized by tb/noise.py at each condition and the pairs' mean level there (latch
+and buses, an estimate: see that file).
 """
 
 import random
-import re
 import statistics
 import sys
 from pathlib import Path
@@ -14,38 +13,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import die  # noqa: E402
 import latch  # noqa: E402
+import noise  # noqa: E402
 import spice  # noqa: E402
 
 GRID = [(vdd, temp) for vdd in (1.08, 1.2, 1.32) for temp in (-25, 27, 85)]
 ENROL = GRID.index((1.2, 27))
 NOMINAL_STEP = 1.25e-3
-
-
-def noise_rms(conditions, name="noise"):
-    """Input-referred rms noise of the latch at each (vdd, temp), on the noise deck's circuit.
-
-    As in that deck, the clock is held where p sits near 0.3 V; here the level is found by a
-    bisection of eight operating points rather than a sweep, so nine conditions cost one run."""
-    text = (spice.ROOT / "tb" / "noise.sp").read_text()
-    netlist = text.split("\n.control\n", 1)[0]
-    netlist = [line for line in netlist.split("\n")[1:] if not line.lower().startswith(".include")]
-    if not any(line.startswith("vclk ") for line in netlist) or not any(line.startswith("vsup ") for line in netlist):
-        raise spice.SimulationFailed("tb/noise.sp no longer has the sources vclk and vsup")
-    steps = []
-    for vdd, temp in conditions:
-        steps += [f"option temp={temp}", f"alter vsup dc = {vdd}", "let low = 0.2", f"let high = {vdd}", "let round = 0",
-                  "while round < 8", "let level = (low + high) / 2", "alter vclk dc = $&level", "op",
-                  "set above = $&v(xcore.p)", "destroy all", "if $above > 0.3", "let low = level", "else",
-                  "let high = level", "end", "let round = round + 1", "end",
-                  "let level = (low + high) / 2", "alter vclk dc = $&level",
-                  "noise v(xcore.p, xcore.q) vinp dec 20 1e5 1e9", "setplot noise2",
-                  "let vn = inoise_total * 1e6", "echo vn_in_uv = $&vn", "destroy all"]
-    deck = spice.head(["cmp_core"]) + "\n".join(netlist) + "\n.control\n" + "\n".join(steps) + "\n.endc\n"
-    _, log = spice.run(name, deck)
-    found = [float(value) for value in re.findall(rf"(?m)^\s*vn_in_uv\s*=\s*({spice.NUMBER})\s*$", log)]
-    if len(found) != len(conditions):
-        raise spice.SimulationFailed(f"{name}: {len(found)} noise figures for {len(conditions)} conditions")
-    return [value * 1e-6 for value in found]
 
 
 def decide(difference, level, noise, draw):
@@ -100,7 +73,8 @@ def main():
     levels = {condition: [{each: die.threshold_at(trials, names[condition], each, modes[condition], cm)
                            for each in (codes if condition == ENROL else [code])}
                           for _, cm in reads[condition]] for condition in range(len(GRID))}
-    noises = noise_rms(GRID)
+    noises = noise.estimate(GRID, [statistics.fmean(cm for _, cm in reads[index]) for index in range(len(GRID))],
+                            code=code, calibrate=ENROL, signature=signature_cmp)
 
     masked, _, flipped = judge(reads, levels, noises, code, seed)
     differences = [dv for dv, _ in reads[ENROL]]
@@ -122,6 +96,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationFailed, latch.MeasureFailed, die.DieFailed) as failure:
+    except (spice.SimulationFailed, latch.MeasureFailed, die.DieFailed, noise.NoiseFailed) as failure:
         print(f"enrol: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -20,10 +20,11 @@ BITS = 6
 CODES = 2 ** BITS
 SPAN = 0.12
 ROUNDS = 13
-SETTLE = "12n"
-STEP = "20p"
-LONGEST = "20p"
-SIGNATURE = "@n.xcore.xlatch.xm1.nsg13_lv_pmos[delvto]"
+# the clock's low phase: a trial a few uV from the threshold takes 20 ns or more to
+# regenerate, and one still open after 50 ns would be open in operation too
+SETTLE = "50n"
+STEP = "60p"
+LONGEST = "60p"
 # a run stops once one output passes 0.8 of the supply; the answer counts only when the
 # outputs then differ by more than UNDECIDED (0.86 V or more at 1.08 V when settled)
 DECIDED = 0.8
@@ -33,6 +34,22 @@ LINE = re.compile(r"^\s*(trial|sar)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 class MeasureFailed(ValueError):
     pass
+
+
+def signature(instance="xcore"):
+    """Drawn threshold shift of cmp_core's input device on inp, the die signature of the latch.
+
+    In the schematic that device is xlatch.xm1; an extracted cmp_core is flat, with its devices
+    numbered by the extraction, so the device is found by its gate on inp."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST") else ""
+    body = re.search(r"(?ims)^\s*\.subckt\s+cmp_core\b(.*?)^\s*\.ends", netlist)
+    if not body:
+        return f"@n.{instance}.xlatch.xm1.nsg13_lv_pmos[delvto]"
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith("x") and words[2] == "inp" and words[5] == "sg13_lv_pmos":
+            return f"@n.{instance}.{words[0].lower()}.nsg13_lv_pmos[delvto]"
+    raise MeasureFailed("the extracted cmp_core has no sg13_lv_pmos with its gate on inp")
 
 
 def threshold(trials):
@@ -103,13 +120,18 @@ def bench(supply, vcm, bus_kohm=40):
              "xsr outp outn resp respb vdd vss sr_latch",
              "vvss vss 0 0",
              f"vsup vdd 0 dc {supply}",
-             "* bus: cell output impedance and the bus capacitance",
+             "* bus: cell output impedance, the array's side of the bus (20 fF), and a gate that",
+             "* opens at the falling clock as ch does, so the latch decides on floating buses",
              f"vinp srcp 0 dc {vcm}",
              f"vinn srcn 0 dc {vcm}",
-             f"xrp srcp inp vss rppd w=0.5u l={length:.1f}u",
-             f"xrn srcn inn vss rppd w=0.5u l={length:.1f}u",
-             "xcp inp vss cap_cmim w=2.8u l=2.8u",
-             "xcn inn vss cap_cmim w=2.8u l=2.8u",
+             f"xrp srcp bp vss rppd w=0.5u l={length:.1f}u",
+             f"xrn srcn bn vss rppd w=0.5u l={length:.1f}u",
+             "xgpn bp clk inp vss sg13_lv_nmos w=0.3u l=0.13u",
+             "xgpp bp clkb inp vdd sg13_lv_pmos w=0.3u l=0.13u",
+             "xgnn bn clk inn vss sg13_lv_nmos w=0.3u l=0.13u",
+             "xgnp bn clkb inn vdd sg13_lv_pmos w=0.3u l=0.13u",
+             "xcp inp vss cap_cmim w=3.6u l=3.6u",
+             "xcn inn vss cap_cmim w=3.6u l=3.6u",
              "* clock through two inverters",
              "vclk clkin 0 pwl(0 1.08 0.3n 1.08 0.45n 0)",
              "xrc clkin clka vss rppd w=0.5u l=2u",
@@ -127,7 +149,7 @@ class Script:
 
     def __init__(self, supply):
         self.supply = supply
-        self.lines = ["set noaskquit"] + self.stops(supply) + [f"let sig = {SIGNATURE} * 1000",
+        self.lines = ["set noaskquit"] + self.stops(supply) + [f"let sig = {signature()} * 1000",
                                                               "echo sig_cmp = $&sig"]
 
     @staticmethod

@@ -14,6 +14,11 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted d
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*(?:$|\s+(?:at|from|with|targ)\b)", re.M)
 
 
+# the blocks each block instantiates
+PARTS = {"cmp_core": ("sa_latch", "trim_dac"), "puf_array": ("puf_cell",),
+         "sawgrass_top": ("cmp_core", "puf_array", "ch_drv", "fl_drv", "sr_latch")}
+
+
 class SimulationFailed(RuntimeError):
     pass
 
@@ -57,8 +62,30 @@ def head(blocks=(), vdd=None, temp=None):
         header = folder() / f"header_{vdd if vdd is not None else 'run'}V_{temp if temp is not None else 'run'}C.spice"
         header.write_text(text)
     lines = [f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "analog" / (block + ".spice")}"' for block in blocks]
+    lines += [f'.include "{path}"' for path in sources(blocks, Path(netlist).read_text())]
     return "\n".join(lines) + "\n"
+
+
+def sources(blocks, netlist):
+    """Files of the named blocks and the cells under them that the netlist does not define, leaves first.
+
+    signoff's netlist holds the bench's listed cells (a drawn one extracted); the rest come from the
+    project's schematics."""
+    defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist))
+    defined = {name.lower() for name in defined}
+    files = []
+
+    def need(block):
+        if block in defined:
+            return
+        defined.add(block)
+        for child in PARTS.get(block, ()):
+            need(child)
+        files.append(ROOT / "build" / "xschem" / "puf_cell.spice" if block == "puf_cell" else ROOT / "analog" / f"{block}.spice")
+
+    for block in blocks:
+        need(block)
+    return files
 
 
 def values(text):

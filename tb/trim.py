@@ -1,44 +1,58 @@
-"""Trim bench: search at 27 C and 1.2 V on the die's own mismatch, then the offset at the row's condition."""
+"""Trim bench: search at the die's replica level at 27 C and 1.2 V, then read the offset at the level that
+the array gives at the row's condition.
+
+Both levels come from one array deck of the same die (cmp_core and puf_array in the order of
+sawgrass_top) in test mode, where both buses sit at the replica's output. The raw offset is the
+threshold at code 32 with th on, which is code 31.5.
+"""
 
 import sys
 
+import die
 import latch
 import spice
 
-# inputs shorted at the replica level; the array's own level is taken by the enrol bench
-COMMON_MODE = 0.25
+HOME = (1.2, 27.0)
 
 
 def main():
-    conditions = spice.conditions()
-    script = latch.Script(1.2)
+    run = spice.conditions()
+    here = (run["vdd"], run["temp"])
+    home = here == HOME
+    conditions = [HOME] if home else [HOME, here]
+    levels = die.replica_levels(conditions)
+    trim_level, read_level = levels[0], levels[-1]
 
-    script.condition(1.2, 27)
-    script.search("trim", COMMON_MODE)
-    # at 27 C and 1.2 V the trimmed offset is the residual of the search itself
-    home = conditions["vdd"] == 1.2 and conditions["temp"] == 27
+    script = latch.Script(HOME[0])
+    script.condition(*HOME)
+    script.search("trim", trim_level)
+    if home:
+        # 9 rounds over 200 mV resolve 0.39 mV at each end, 6 uV of step once divided over 63 codes
+        script.threshold("bottom", 0, trim_level, span=0.2, rounds=9)
+        script.threshold("top", latch.CODES - 1, trim_level, span=0.2, rounds=9)
+    script.condition(*here)
+    # 8 rounds over 24 mV resolve 94 uV
+    script.threshold("trimmed", None, read_level, span=0.024, rounds=8)
+    script.threshold("raw", latch.CODES // 2, read_level, th=True, span=0.08, rounds=9)
 
-    script.condition(conditions["vdd"], conditions["temp"])
-    # 8 rounds over 24 mV resolve 94 uV; 9 over 240 mV resolve 0.47 mV at the ends,
-    # 7 uV of step once divided over 63 codes
-    script.threshold("trimmed", None, COMMON_MODE, span=0.024, rounds=8)
-    script.threshold("bottom", 0, COMMON_MODE, span=0.24, rounds=9)
-    script.threshold("top", latch.CODES - 1, COMMON_MODE, span=0.24, rounds=9)
-
-    found, trials, searches = latch.run("trim", 1.2, COMMON_MODE, script)
+    found, trials, searches = latch.run("trim", HOME[0], trim_level, script)
     code = latch.sar_code(searches.get("trim", []))
-    trimmed, bottom, top = (latch.threshold(trials.get(name, [])) for name in ("trimmed", "bottom", "top"))
-    step = (top - bottom) / (latch.CODES - 1)
+    trimmed, raw = (latch.threshold(trials.get(name, [])) for name in ("trimmed", "raw"))
     signature, = spice.need(found, "sig_cmp", where="trim")
 
     print(f"vos_mv = {abs(trimmed) * 1e3:.4f}")
-    print(f"vos_raw_mv = {(top + bottom) / 2 * 1e3:.4f}")
+    print(f"vos_signed_mv = {trimmed * 1e3:.4f}")
+    print(f"vos_raw_mv = {raw * 1e3:.4f}")
     print(f"code = {code}")
-    print(f"thr0_mv = {bottom * 1e3:.4f}")
-    print(f"thr63_mv = {top * 1e3:.4f}")
+    print(f"level_trim_mv = {trim_level * 1e3:.2f}")
+    print(f"level_read_mv = {read_level * 1e3:.2f}")
     if home:
+        bottom, top = (latch.threshold(trials.get(name, [])) for name in ("bottom", "top"))
         print(f"resid_mv = {trimmed * 1e3:.4f}")
-    print(f"step_mv = {step * 1e3:.5f}")
+        print(f"thr0_mv = {bottom * 1e3:.4f}")
+        print(f"thr63_mv = {top * 1e3:.4f}")
+        print(f"step_mv = {(top - bottom) / (latch.CODES - 1) * 1e3:.5f}")
+        print(f"span_mv = {(top - bottom) / 2 * 1e3:.3f}")
     print(f"sig_cmp = {signature:.6f}")
     return 0
 
@@ -46,6 +60,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationFailed, latch.MeasureFailed) as failure:
+    except (spice.SimulationFailed, latch.MeasureFailed, die.DieFailed) as failure:
         print(f"trim: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -113,3 +113,31 @@ def test_judge_noise_is_seeded():
     again = enrol.judge(reads, grid_levels(code, step), noises, code, seed=5)
     assert first == again
     assert random.Random("x").random() == random.Random("x").random()
+
+
+def mode_text(conditions, skip=None):
+    lines = [f"test {index} {1e-5 * (index + 1):.6e} {-2e-4 * (index + 1):.6e} {3e-4:.6e}"
+             for index in range(conditions) if index != skip]
+    return "\n".join(lines) + "\n"
+
+
+def test_test_mode_levels_known_values(capsys):
+    conditions = [(1.2, 27), (1.32, 85)]
+    levels = die.parse_test(mode_text(2), conditions)
+    assert levels[1] == pytest.approx((2e-5, -4e-4, 3e-4))
+    die.print_test(levels, conditions)
+    out = capsys.readouterr().out
+    assert "test_dv_mv = 0.0200" in out and "v1_vrep_mv = -0.4000" in out and "v2_vrep_mv = 0.3000" in out
+
+
+def test_test_mode_levels_missing_or_garbled_fail():
+    with pytest.raises(die.DieFailed, match="missing"):
+        die.parse_test(mode_text(3, skip=1), [(1.2, 27)] * 3)
+    with pytest.raises(die.DieFailed, match="garbled"):
+        die.parse_test("test 0 1e-5 x 2e-5\n", [(1.2, 27)])
+
+
+def test_reads_unflushed_cycle_fails():
+    text = reads_text(2) + "unflushed 1 15\n"
+    with pytest.raises(die.DieFailed, match="no flush after cycle 15"):
+        die.parse_reads(text, [(1.2, 27), (1.08, -25)])

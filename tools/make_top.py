@@ -30,8 +30,9 @@ def top(lines):
 
 
 def clock(cycles, stop_high=None):
-    # clk rises at 20 ns + n * 100 ns, high for 50 ns
-    points = ["0 0"]
+    # clk rises at 20 ns + n * 100 ns, high for 50 ns; it starts high (standby): with clk low the
+    # operating point has the latch undecided inside the loop latch - fl - buses, and fails at slow
+    points = ["0 {vdd}", "0.15n 0"]
     for n in range(cycles):
         rise = 20 + 100 * n
         points += [f"{rise}n 0", f"{rise + 0.15:g}n {{vdd}}", f"{rise + 50}n {{vdd}}", f"{rise + 50.15:g}n 0"]
@@ -62,23 +63,32 @@ lines.append(f"vclk sclk 0 {clock(cycles)}")
 enables(lines, cycles, [0] * cycles)
 lines.append("")
 lines.append(".control")
-lines.append("save v(vdd) v(xtop.v1) v(xtop.v2) v(xtop.fl) v(clk)")
+lines.append("save v(vdd) v(xtop.v1) v(xtop.v2) v(xtop.fl) v(clk) v(xtop.outp) v(xtop.outn)")
 lines.append("tran 0.05n 320n 0 0.5n")
 lines.append("let half = v(vdd)[2] / 2")
-lines.append("meas tran fl_rise when v(xtop.fl)=$&half rise=3")
+lines.append("meas tran clk_fall when v(clk)=$&half fall=1 td=260n")
+lines.append("meas tran clk_rise when v(clk)=$&half rise=1 td=210n")
+# the third read: its edges, the outputs splitting, then FL
+lines.append("meas tran fl_rise when v(xtop.fl)=$&half rise=1 td=$&clk_fall")
+lines.append("meas tran fl_fall when v(xtop.fl)=$&half fall=1 td=$&clk_rise")
+lines.append("let upper = (v(xtop.outp) + v(xtop.outn) + abs(v(xtop.outp) - v(xtop.outn))) / 2")
+lines.append("meas tran split when upper=$&half rise=1 td=$&clk_fall")
 lines.append("meas tran v1_before find v(xtop.v1) at=$&fl_rise")
 lines.append("meas tran v2_before find v(xtop.v2) at=$&fl_rise")
+lines.append("meas tran v1_edge find v(xtop.v1) at=$&clk_fall")
+lines.append("meas tran v2_edge find v(xtop.v2) at=$&clk_fall")
 lines.append("meas tran v1_low when v(xtop.v1)=0.01 fall=1 td=$&fl_rise")
 lines.append("meas tran v2_low when v(xtop.v2)=0.01 fall=1 td=$&fl_rise")
-lines.append("meas tran clk_fall when v(clk)=$&half fall=3")
-lines.append("meas tran clk_rise when v(clk)=$&half rise=3")
-lines.append("meas tran fl_fall when v(xtop.fl)=$&half fall=3")
 lines.append("let t_flush_ns = 1e9 * (max(v1_low, v2_low) - fl_rise)")
 lines.append("let fl_delay_ns = 1e9 * (fl_rise - clk_fall)")
 lines.append("let fl_fall_ns = 1e9 * (fl_fall - clk_rise)")
-lines.append("let v1_read_mv = 1000 * v1_before")
-lines.append("let v2_read_mv = 1000 * v2_before")
-lines.append("print t_flush_ns fl_delay_ns fl_fall_ns v1_read_mv v2_read_mv")
+lines.append("let decide_ns = 1e9 * (split - clk_fall)")
+lines.append("let fl_margin_ns = 1e9 * (fl_rise - split)")
+lines.append("let v1_read_mv = 1000 * v1_edge")
+lines.append("let v2_read_mv = 1000 * v2_edge")
+lines.append("let v1_held_mv = 1000 * v1_before")
+lines.append("let v2_held_mv = 1000 * v2_before")
+lines.append("print t_flush_ns fl_margin_ns decide_ns fl_delay_ns fl_fall_ns v1_read_mv v2_read_mv v1_held_mv v2_held_mv")
 lines.append(".endc")
 lines.append("")
 lines.append(stdcells)

@@ -101,6 +101,111 @@ With nine noise analyses in one run, `setplot noise4` and on named plots that di
 `destroy all` restarts ngspice's plot numbering. Each analysis now ends with `destroy all`, so its
 integrated noise is always `noise2`.
 
+## The test switches were off at the fast corner's replica level
+The hv NMOS switches (0.6/0.45 µm, gate at `test`) had 0.4 to 7 MΩ at the 0.7 to 0.8 V replica level of
+ff, 85 °C, 1.32 V (DR-13), so in test mode the buses never reached vrep. They are now CMOS gates of lv
+0.3/0.13 µm devices, the complement of `test` made by an hv inverter inside puf_array, which gains a
+vdd port. A longer lv gate leaks more, not less (the halo lowers its threshold: 0.39 nA at 0.13 µm,
+2.9 nA at 0.3 µm, ff, 85 °C, 0.8 V), so the gates stay at minimum length. In test mode the buses now
+sit 0.45 to 1.34 mV below vrep at the sampling edge and V1 − V2 is −0.05 to −0.22 mV (fast die 1,
+nine conditions).
+
+## The off test gates leaked into a replica node below ground
+While reading, the flush kicks vrep below ground and the idle replica stacks barely pull it back: at
+ff, 85 °C, 1.32 V it sat at −38 mV at the sampling edge, where each off gate's lv NMOS leaks 1.1 nA
+from its bus (2.6 nA at −70 mV), 2 % of the selected cell's current. An hv NMOS gated by the complement
+of `test` now holds vrep at ground while reading; each gate then leaks 0.37 nA at the bus's 0.73 V,
+0.6 % of the selected cell's 57 to 65 nA. The 31 idle cells on the same bus leak 0.57 nA each
+(17.5 nA, about 30 %): DR-4's 1 % is missed by the idle cells, not by the gates.
+
+## The flush fired before the latch had decided
+FL rose a fixed 3.4 ns after the clock fell, while at ff, 85 °C the latch took up to 7.4 ns (DR-17).
+fl_drv now makes FL = NOR(clk, NOR(outp, outn)): FL rises 0.45 to 0.83 ns after the first output
+crosses half the supply, and still falls within 0.12 ns of the clock's rise through the same 2 µm
+NMOS. The NOR on the outputs has hv NMOS, so a partial rise of both outputs does not release FL.
+
+## With the flush on the decision, the operating point failed at slow
+A deck whose clock starts low asks the operating point for a latch that is deciding, inside the loop
+latch → FL → flush devices → buses → latch; at slow it did not converge ("timestep too small" at the
+latch's tail). The generated decks (flush, power, standby, settle) and the array deck now start with
+the clock high, as in standby, and the chip transient holds FL high for its operating point (`.ic`).
+
+## The latch froze undecided in the array deck
+Once the latch ran from the read clock, the array deck at ff, 85 °C, 1.32 V left 3 of 32 latches
+undecided for the whole low phase (dp and dn at 0.53 and 0.51 V); with no decision there was no flush,
+and the next pair started from the held buses and read 3 to 19 mV off. Gear at the deck's 1 ns maximum
+step damped the regeneration: with 0.05 ns, or with trap, the same read decided in 6 ns, and at reltol
+1e-4 with 1 ns one latch still froze. The deck now runs at a 0.5 ns maximum step and checks that FL rose
+after every cycle (the settle deck too); a die without it fails.
+
+## Running the latch moved V1 − V2 at the sampling edge
+Taken where the clock crosses half the supply, V1 − V2 held the start of the latch's kickback (its
+tail already conducts there), which reltol 1e-3 resolved to within 1.3 mV of 1e-4. The array deck now
+takes V1 − V2 as the clock starts to fall (90 % of the supply): there 1e-3 agrees with 1e-4 within
+0.04 mV. Running the latch still moves V1 − V2 by −0.14 to −0.42 mV on fast die 1 (both decks at 1e-4)
+and by −0.23 mV (−0.73 to +0.30) at 50 ns in the settle deck on slow die 1, since after each decision the
+latch's tail starts the next evaluation at VDD rather than at its reset level, and the input pair's
+charge reaches the buses. That is the circuit's own behaviour; the deck with the latch held in reset
+missed it.
+
+## The latch's decision outlasted the array deck's low phase
+With the resized latch (input pair 2.4/1.5 µm) a decision at ff, 85 °C takes 10 to 35 ns as the inputs
+go from 0.7 to 0.9 V (they rise to about 0.9 V after the edge), and a near-tie takes 20 ns in the flush
+bench. The array deck's 20 ns, then 30 ns, low phase ended first at 85 °C: FL never rose, and every
+later read started high and decided later still. The deck's low phase is now the operation's 50 ns.
+
+## The latch was sized and trimmed at an input level that the array never gives
+The first cut's latch was sized with its inputs at a fixed 0.25 V, while the replica stack gives
+0.25, 0.40 and 0.55 V at ss, tt and ff at 27 °C and 1.2 V, and the pairs move from 0.13 V at slow
+and cold to 0.72 V at fast, hot and high supply. At the real level the step was 0.85 mV at tt
+and 0.80 mV at ff, the span ±26 mV, and σ of the raw offset 7.0 mV over eight dies. The trim bench
+now searches at the die's replica level at 27 °C and 1.2 V and reads at the replica level of the
+row's condition, both from one array deck of the same die, and prints the levels it used.
+
+## The raw offset missed 3 mV σ, and the step 1.25 mV (three attempts)
+Sizing runs of cmp_core alone at 27 °C and 1.2 V on seeds 1 to 8 (hand-run decks built from the
+trim bench's own script, not kept) gave, against the first cut's 7.0 mV:
+1. Input pair 4.8/0.5 µm, PMOS cross pair 2/0.5, NMOS cross pair 0.6/0.26, 2 × 2 µm MIM on p
+   and q: σ 3.1 mV, step 0.91 mV at tt, the lower I/gm of the wide pair cutting the step. The
+   cross pairs had carried about half the variance: the PMOS pair alone at 8× the area took
+   σ from 7.0 to 5.4 mV, the NMOS pair at 8× only to 6.9 mV.
+2. Input pair 2.4/1.5 µm (same area, W/L four times lower), cross pairs 3/0.6 and 1/0.3, the
+   same MIM: σ 3.2 mV, step 1.26, 1.28 and 1.18 mV at ss, tt and ff. The latch then took 11.6 ns
+   to decide at ff, 85 °C, 1.32 V with its inputs at 0.8 V, so the decision window of the latch
+   benches went from 12 to 25 ns.
+3. The first drawn core put 35 fF of wiring on p and q (20 fF once the DAC became shared strips)
+   and 19 fF on dp and dn, and its extraction gave a step of 0.55 to 0.67 mV with 0.15/0.13 µm
+   units. A re-drawn floorplan for 8 fF was not reached. The integration MIMs are gone, the wiring
+   is the integration capacitance, and the DAC units are 0.15/0.19 µm: on the extraction the step
+   is 1.31 to 1.34 mV (ss), 1.28 to 1.32 mV (tt) and 1.18 to 1.23 mV (ff) at the replica level
+   (`signoff sim signoff/cmp_core.toml trim --corner tt,slow,fast --samples 2 --at vdd=1.2 --at
+   temp=27`, 2026-12-24). A 1/0.4 µm tail, tried to bring ff's step up to tt's, left decisions
+   at 85 °C over 19 ns, and the tail stays 1/0.13 µm. The step at ff stays 7 % under tt's.
+
+## A 60 ps decision step
+The decision transients ran with a 20 ps maximum step. At 40 ps and 60 ps the thresholds at codes
+0 and 63 of one die at ss, −25 °C, 1.08 V and at ff, 85 °C, 1.32 V came out equal to the 20 ps ones
+at 0.1 mV resolution, in 44 to 67 % of the time (hand runs of the trim bench's own script), so the
+benches use 60 ps. The decision window is the clock's 50 ns low phase, since a trial near the
+threshold at ff, 85 °C takes over 25 ns.
+
+## The whole-circuit transient at reltol 1e-4
+The chip transient took 20 to 33 minutes a die. At `reltol=1e-3` the same die at tt gave the same
+trim code and all 96 answers in 21 minutes against 33 with both runs sharing the machine. A longer
+maximum step with a longer co-simulation delay (1.5 ns, 2 ns) stopped the run with 'timestep too
+small' at the clock node and was not kept.
+
+## Running the latch made the array deck too slow for the enrolment
+With the latch deciding in every cycle, a 100 ns period and a 0.5 ns step, one die's array deck at nine
+conditions took about 26 minutes at tt (eight runs sharing the machine), and the enrolment bench ran
+past its 30 minutes; 24 dies would have cost more than the whole CI's time. The array and settle decks
+hold the latch in reset again, as its load, and a kit buffer holds fl_drv's decision input high, so
+FL follows the clock's fall and the low phase is back to 20 ns at a 1 ns step. The price is the
+shift that the running latch puts on V1 − V2 (−0.14 to −0.42 mV on fast die 1, above), which the
+enrolment judge and the chip bench's reference now leave out: a third of a step, inside the chip
+bench's one-step guard band and small against the ±8.75 mV window. The decision-released flush itself
+is shown by the flush bench and by the whole-circuit transient, which run the latch.
+
 ## At the fast corner the whole-circuit trim disagrees with the combined search (open)
 In the sign-off run of 2026-12-23 the whole-circuit transient at ff, 85 °C and 1.32 V trimmed die 1
 to code 38, while the combined benches' search of the same die at the replica level gave 23. The

@@ -1,19 +1,41 @@
 # Design review table
 
-Each entry of the design review of the architecture, the test or run that shows it fixed, and its
+Each entry of the design reviews of the architecture, the test or run that shows it fixed, and its
 state. Figures name the run that made them; a state of "open" is also a row of `signoff/pending`.
+The sign-off run named as "the sign-off run" is the one of the README's table of results.
+
+## First review of the architecture
 
 | entry | fix in the design | test or run | state |
 |---|---|---|---|
-| DR-1 trim sign | bit i puts its units on q when 1, so the threshold rises with the code | trim bench prints `thr0_mv` and `thr63_mv` at every condition; the FSM testbench takes the sign as a parameter and fails on a reversed one | shown: thr0 below zero and thr63 above at ss, tt and ff (`signoff sim signoff/sawgrass.toml trim`, 2026-12-23) |
-| DR-2 half-step residual | th adds half a step on p during the search only | trim bench prints `resid_mv` at 27 °C and 1.2 V for every die | shown on 8 dies at tt: −0.54 to +0.63 mV against a 1.17 mV step (same run) |
-| DR-3 settling, slow and cold | stack at L = 0.18 µm, bus of about 22 fF | settle bench: every pair of each die for 1 µs, largest drift printed | shown: largest drift 0.73 to 1.12 mV over the 32 pairs of each of 8 dies (`signoff sim signoff/sawgrass.toml settle --corner slow`, 2026-12-23; table in docs/records/settle_drift.md) |
-| DR-4 bus leakage, fast and hot | hv flush devices and test switches | bus leakage against the selected cell's current | open: the idle cells leak about 0.5 nA each at 85 °C through their two off devices, 1.3 to 1.7 % of the cell's DC current at 0.5 V and far more at the sampling edge |
-| DR-5 chip against combined benches | chip transient at the corner's own conditions, noiseless reference of the same die, one-step guard band, die signatures | chip bench prints `errors`, guard-band pairs, both signatures | shown at tt and slow: `errors = 0`, no guard-band answers, equal signatures in both decks on dies 1 and 2 (`signoff sim signoff/sawgrass.toml chip --corner tt` and `--corner slow`, 2026-12-23); at fast the transient's trim code (38 on die 1) is 15 codes from the combined search (23), 3 errors: open |
-| DR-6 standby with the clock stopped | standby is the clock stopped high, latch tail off, hv line drivers | standby bench at the fast corner | shown: 25.8 nA at fast, 85 °C, 1.32 V (`signoff sim signoff/sawgrass.toml standby --corner fast`, 2026-12-23); the planted fault `tail_gate_grounded` must fail it |
-| DR-7 step at each process | step 1.25 mV ± 5 % at 27 °C and 1.2 V | trim bench prints `step_mv` | open: 0.89 mV (ss), 1.17 mV (tt), 1.50 mV (ff) at 27 °C and 1.2 V |
-| DR-8 trim common mode | two replica cells on vrep | enrol bench prints `replica_mv` beside `pair_cm_mv` at 27 °C and 1.2 V | shown at tt: replica 447 to 457 mV against the pairs' mean common mode of 438 to 446 mV on dies 1 and 2 (`signoff sim signoff/sawgrass.toml enrol --corner tt`, 2026-12-23) |
-| DR-9 MOS-gate DAC units | NMOS gate-capacitor units with switched gates | power bench | shown: 3.15 µW at tt (`signoff sim signoff/sawgrass.toml power --corner tt`, 2026-12-23), with two 4×4 µm MIM integration capacitors on p and q that set the step; latch and DAC 160 fJ a cycle against a 150 fJ budget |
-| DR-10 offset drift of the trim | step drift f measured over the grid | trim bench prints `vos_raw_mv` and `step_mv` at each condition | open: f is about 0.33 over the grid at tt and σ of the raw offset is 8.6 mV against 2 to 4 mV |
-| DR-11 CI budget | enrol decks are prefixes without the logic, latch held in reset | run time of one enrol die in the datasheet | shown: about 10 minutes a die with eight runs sharing the machine (datasheet, CI table) |
-| DR-12 pair σ | cells near minimum size | enrol bench prints `pair_sigma_mv` | shown: 39.2 and 43.6 mV at tt (dies 1 and 2, same enrol run) and 42.2 mV pooled over 256 pairs at slow (settle run); the 45 mV sizing target is not reached |
+| DR-1 trim sign | bit i puts its units on q when 1, so the threshold rises with the code | trim bench prints `thr0_mv` and `thr63_mv` at 27 °C and 1.2 V; the FSM testbench takes the sign as a parameter and fails on a reversed one | shown on the drawn core: thr0 −45 to −40 mV and thr63 +33 to +42 mV at ss, tt and ff (`signoff sim signoff/cmp_core.toml trim --corner tt,slow,fast --samples 2 --at vdd=1.2 --at temp=27`, 2026-12-24) |
+| DR-2 half-step residual | th adds half a step on p during the search only | trim bench prints `resid_mv` at 27 °C and 1.2 V for every die | shown on the drawn core: −0.52 to +0.52 mV against a 1.18 to 1.34 mV step (same run) |
+| DR-3 settling, slow and cold | stack at L = 0.18 µm; the bus now carries the larger input pair of DR-18 | settle bench: every pair of each die for 1 µs, largest drift printed | row settle in the sign-off run |
+| DR-4 bus leakage, fast and hot | hv flush devices; the test gates of DR-13 are lv and their off leakage is counted | bus leakage against the selected cell's current | open: the idle cells alone leak about 0.5 nA each at 85 °C through their two off devices, 1.3 to 1.7 % of the cell's DC current at 0.5 V |
+| DR-5 chip against combined benches | chip transient at the corner's own conditions, noiseless reference of the same die, one-step guard band, die signatures | chip bench prints `errors`, guard-band pairs, both signatures | rows function_tt and function in the sign-off run |
+| DR-6 standby with the clock stopped | standby is the clock stopped high, latch tail off, hv line drivers | standby bench at the fast corner; the planted fault `tail_gate_on_dn` must fail it | shown: 30.2 nA at fast, 85 °C, 1.32 V with the drawn core (`signoff sim signoff/sawgrass.toml standby power --corner fast,tt`, 2026-12-24); the fault gave 88 µA (same bench on a patched copy) |
+| DR-7 step at each process | step 1.25 mV ± 5 % at the replica level at 27 °C and 1.2 V | trim bench prints `step_mv` and `span_mv` | see DR-16 |
+| DR-8 trim common mode | two replica cells on vrep | enrol bench prints `replica_mv` beside `pair_cm_mv` at 27 °C and 1.2 V | enrol bench in the sign-off run |
+| DR-9 MOS-gate DAC units | NMOS gate-capacitor units with switched gates, no MIM | power bench | shown: 5.27 µW at tt with the drawn core (same run as DR-6) |
+| DR-10 offset drift of the trim | step drift f measured over the grid | trim bench prints `vos_raw_mv` at each condition and `step_mv` at 27 °C and 1.2 V | row offset_trimmed in the sign-off run; the step at each condition is not printed, to halve the bench's cost |
+| DR-11 CI budget | enrol decks are prefixes without the logic | run time of one enrol die in the datasheet | see DR-19 |
+| DR-12 pair σ | cells near minimum size | enrol bench prints `pair_sigma_mv` | open: 39 to 44 mV at tt in the first cut; the 45 mV sizing target is not reached |
+
+## Second review of the plan
+
+| failing case | severity | fix | covered by |
+|---|---|---|---|
+| The trim code is cleared by `rst_n` at every power-down, and the controller had no way to read it out or load it back; at a mid-scale code the threshold moves about 8 steps from its enrolled value | high | `puf_ctrl` has a `trim_code` output and a `trim_load`/`trim_in` input; the host stores the code with the mask and restores it after reset | the FSM testbench and the whole-circuit transient reset the controller between enrolment and reading and restore the code |
+| The settle bench read pair 0 alone, so the row could pass while a pair with a larger difference drifts more | high | the settle bench evaluates every pair of the die for 1 µs and reports the largest drift | row settle, slow corner, eight dies |
+
+## Review of the first landing
+
+| entry | fix in the design | test or run | state |
+|---|---|---|---|
+| DR-13 test switches at fast | CMOS transmission gates of 0.3/0.13 µm lv devices, their complement made in puf_array by an hv inverter | the array deck prints `test_dv_mv`, `v1_vrep_mv` and `v2_vrep_mv` at the sampling edge in test mode at every condition; row function at fast | enrol and chip benches in the sign-off run |
+| DR-14 latch noise | transient estimate: seeded trrandom sources sized from .noise in a real decision, σ from the fraction of ones; bus charging noise added; the .noise figure printed beside it | noise bench at each corner; the enrolment judge draws from the same estimate at each condition | noise bench in the sign-off run |
+| DR-15 offset at the real level | the trim bench searches at the die's replica level at 27 °C and 1.2 V and reads at the replica level of the row's condition, from one array deck of the same die | trim bench prints `level_trim_mv` and `level_read_mv` beside `vos_mv` | shown: levels of 235 to 250, 387 to 403 and 531 to 550 mV at ss, tt and ff at 27 °C and 1.2 V on the drawn core, 715 mV at fast, 85 °C, 1.32 V on the schematic (trim runs of 2026-12-24 named in docs/failures.md) |
+| DR-16 step and span at the real level | input pair 2.4/1.5 µm, DAC units 0.15/0.19 µm, no integration MIM: the drawn wiring of p and q is the integration capacitance | trim bench prints `step_mv` and `span_mv` at the replica level | on the drawn core 1.31 to 1.34 mV (ss), 1.28 to 1.32 mV (tt), 1.18 to 1.23 mV (ff) on two dies (DR-1's run): mostly inside 1.25 mV ± 5 %, with one die at ss and one at ff just outside; open |
+| DR-17 flush before the decision | FL = NOR(clk, NOR(outp, outn)): the flush is released by the decision | flush bench prints `fl_margin_ns` (outputs split to FL rising) at every corner and hot at each supply | row flush in the sign-off run |
+| DR-18 raw offset σ | input pair 3.6 µm² each, PMOS cross pair 3/0.6 µm, NMOS cross pair 1/0.3 µm | trim bench prints `vos_raw_mv` at the real level | row offset_trimmed's run in the sign-off run gives σ over eight dies |
+| DR-19 CI cost | longest rows first; decision transients at a 40 ps step; the whole-circuit transient at reltol 1e-3; the trim bench's step at 27 °C and 1.2 V only | each bench's core-minutes and the wall time of the clean-clone run, in the datasheet | open: see the datasheet's bench table |
