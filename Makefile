@@ -33,9 +33,11 @@ pytest:
 signoff: all
 	signoff run $(CONFIG)
 
-# the verdict is signoff's last line of each configuration; the open items are printed after them
+# both configurations at once, so the drawn core's short run fills the cores behind the long one;
+# the verdict is signoff's last line of each, and the open items are printed after them
 test: all pytest
-	status=0; for config in signoff/cmp_core.toml $(CONFIG); do signoff run $$config || status=1; done; \
+	status=0; signoff run signoff/cmp_core.toml --out build/signoff/cmp_core > build/cmp_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) || status=1; wait $$core || status=1; cat build/cmp_core.log; \
 	echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$status
 

@@ -18,10 +18,11 @@ import spice  # noqa: E402
 PAIRS = 32
 REPLICA_CYCLES = 2
 # 50 ns of evaluation as in operation; the latch is held in reset as the buses' load and a bench buffer
-# holds fl_drv's decision input high, so FL follows the clock's fall and the low phase is cut to 20 ns.
+# holds fl_drv's decision input high, so FL follows the clock's fall and the low phase is cut to 10 ns
+# (the buses are below 10 mV within 1 ns of FL rising at every corner, flush bench).
 # Deciding in the deck cost five times the run time (up to 35 ns a decision at fast, 85 C, with a 0.5 ns
 # step); the flush after the real decision is shown by the flush bench and the whole-circuit transient
-PERIOD = 70e-9
+PERIOD = 60e-9
 HIGH = 50e-9
 START = 20e-9
 EDGE = 0.15e-9

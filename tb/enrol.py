@@ -66,9 +66,11 @@ def main():
     names, modes = {}, {}
     for condition, (vdd, temp) in enumerate(GRID):
         script.condition(vdd, temp)
-        modes[condition] = die.modes(reads[condition])
+        # the pairs' mean level alone: over the spread of their levels (about 20 mV) the threshold
+        # moved by well under a bisection's resolution, and two levels doubled the bench's cost
+        modes[condition] = [statistics.fmean(cm for _, cm in reads[condition])]
         names[condition] = die.thresholds(script, f"g{condition}", codes if condition == ENROL else [code], modes[condition],
-                                          centre=lambda each: (each - code) * NOMINAL_STEP)
+                                          centre=lambda each: (each - code) * NOMINAL_STEP, rounds=7)
     _, trials, _ = latch.run("levels", 1.2, replica, script)
     levels = {condition: [{each: die.threshold_at(trials, names[condition], each, modes[condition], cm)
                            for each in (codes if condition == ENROL else [code])}

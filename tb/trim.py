@@ -33,7 +33,7 @@ def main():
     script.condition(*here)
     # 8 rounds over 24 mV resolve 94 uV
     script.threshold("trimmed", None, read_level, span=0.024, rounds=8)
-    script.threshold("raw", latch.CODES // 2, read_level, th=True, span=0.08, rounds=9)
+    script.threshold("raw", latch.CODES // 2, read_level, th=True, span=0.064, rounds=8)
 
     found, trials, searches = latch.run("trim", HOME[0], trim_level, script)
     code = latch.sar_code(searches.get("trim", []))

@@ -49,34 +49,40 @@ From `signoff run signoff/sawgrass.toml` at commit d74bc6a, 2026-12-24 00:04 UTC
 | worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 <!-- end results -->
 
-Every figure in this table comes from the schematic netlists (the core is not drawn yet), and the
-rows still open are listed, each with its reason, in `signoff/pending`. The run above failed because
-the row function stopped at the fast corner while it was not yet on that list. The chip bench's
-reference now reports such a die as errors (3 on fast die 1) instead of stopping, and the row is on
-the list with its cause; the other rows' figures are unchanged. Nothing here is signed off.
+This table is still the one of the first cut's sign-off run, from the schematic netlists. Since
+then cmp_core is drawn and every row simulates its extraction, the latch is resized for a 1.25 mV step
+and a smaller raw offset at the array's real input level, the test gates and the flush are redesigned,
+and the noise is a transient estimate. The clean-clone run of these changes (2026-12-24) was stopped
+before its end, so no table is generated from it. What it showed before it stopped: the drawn core's
+own configuration, `signoff/cmp_core.toml`, ended SIGNOFF PASS (DRC clean, LVS matched, its trimmed
+offset within 4 mV at every condition on two dies per corner, its planted layout fault caught). In
+the whole circuit every answer of the whole-circuit transients at tt agreed with the combined benches,
+but the transient's trim code sat two codes above the combined search on both tt dies (and three on
+fast die 1), so rows function_tt and function are missed; function_tt had been met by the first cut.
+The cause and the other open items are in `signoff/pending`. Nothing here is signed off.
 
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with
-ngspice, xschem, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line
+ngspice, xschem, Magic, KLayout, netgen, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
 | command | what it does |
 |---|---|
 | `make die` | builds the netlists and the logic, then trims, enrols and reads die 1 (and die 2) at the typical corner in one whole-circuit transient, and prints the trim code, mask and response |
-| `make test` | builds everything from source, runs the Python tests, runs `signoff run` on `signoff/sawgrass.toml` and prints `signoff/pending` |
+| `make test` | builds everything from source (the cell netlist, the logic and the drawn core), runs the Python tests, runs `signoff run` on `signoff/cmp_core.toml` and `signoff/sawgrass.toml` together and prints `signoff/pending` |
 
-`make die` on die 1 at the typical corner gave trim code 24 (the combined benches of the same die
-gave 25, within the one code that the chip row allows), the mask
-`00001000000000000100010000000100` (pairs 4, 17, 21 and 29 masked, pair 0 first) and the response
-`00101000101110101001000010000011`, with no answer differing from the combined benches
-(`signoff sim signoff/sawgrass.toml chip --corner tt --samples 2`, 2026-12-23).
+The whole-circuit transient of die 1 at the typical corner (the run that `make die` makes) gave trim
+code 32 (the combined benches of the same die gave 30, two codes off, which the chip row counts as one
+error), the mask `00001101000000000000000000010010` (pairs 4, 5, 7, 27 and 30 masked, pair 0 first)
+and the response `10011101000011111001010110011001`, with no answer differing from the combined
+benches (chip bench of the clean-clone run of 2026-12-24, tt sample 1).
 
 ## Documents
 
 - `docs/datasheet.md`: ports, operation, figures and the run time of each bench.
-- `docs/review.md`: the design review entries and the test or run that shows each fixed.
-- `doc/design_review.rst`: cases from the second review of the plan.
+- `docs/review.md`: the design review entries of every review and the test or run that shows each fixed.
+- `docs/cmp_core_layout.png`: the drawn core (`make layout`, picture by `layout/png.py`).
 - `docs/failures.md`: each design failure met, with its cause and fix.
 - `docs/records/`: records of longer sweeps, each with the make target and generator that wrote it.

@@ -4,14 +4,19 @@ sawgrass-key gives one response bit for each of its 32 cell pairs. A read raises
 challenge line (CH) for the 50 ns high phase of the 10 MHz clock. Each cell is two sg13_lv NMOS
 stages in series from CH, so its output charges the bus (V1 for cell A, V2 for cell B) towards CH
 minus two thresholds, largely in subthreshold. On the falling clock edge the PMOS-input StrongARM
-latch compares V1 − V2 with its threshold, CH falls so that the buses hold, and the flush line (FL)
-rises 3 to 9 ns later and discharges both buses. The SR latch holds the answer, and the controller
-registers it at the next rising edge.
+latch compares V1 − V2 with its threshold, CH falls so that the buses float through the decision,
+and the flush line (FL) rises once an output of the latch has switched and discharges both buses
+within a nanosecond. The SR latch holds the answer, and the controller registers it at the next
+rising edge. A decision takes 5 to 20 ns, and up to 35 ns at ff, 85 °C, where the buses sit near
+0.9 V after the latch's kickback; the 50 ns low phase covers it.
 
 The latch's offset is trimmed by a 6-bit binary-weighted DAC of MOS gate capacitors on its
 integration nodes p and q. Bit i puts 2^i units on q when it is 1 and their twins on p when it is 0,
-so the threshold rises with the code. In test mode both buses are shorted to the replica stack (two
-cells in parallel on CHR), and the controller runs a successive-approximation search from the MSB,
+so the threshold rises with the code. The units are 0.15/0.18 µm NMOS gates, and the wiring of p and
+q (about 20 fF each in the drawn core) is the rest of the integration capacitance. In test mode
+both buses are tied to the replica stack (two cells in parallel on CHR) by CMOS gates that open as
+CHR falls, so the latch decides on floating buses as in a read, and the controller runs a
+successive-approximation search from the MSB,
 reading each trial code five times and keeping the bit on three answers of five. During the search
 th adds half a step on p, so the residual is within half a step.
 
@@ -27,7 +32,7 @@ restores the code after each reset with `trim_load`, since `rst_n` clears it.
 | clk | in | 10 MHz clock; high phase evaluates, falling edge samples, clock stopped high in standby |
 | ch_en0 … ch_en31 | in | pair select, `sel & clk` from the controller |
 | chr_en | in | replica line, pulsed with the clock in test mode |
-| test | in | shorts V1 and V2 to the replica and adds half a step (th) |
+| test | in | test mode: V1 and V2 follow the replica while CHR is high, and th adds half a step |
 | t0 … t5 | in | trim code, code ± 7 during enrolment |
 | resp | out | answer of the last read, 1 when V1 − V2 is above the threshold |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -49,59 +54,67 @@ restores the code after each reset with `trim_load`, since `rst_n` clears it.
 
 ## Figures
 
-The figures of every row are in the README's table of results, made by the sign-off run named
-there. Every figure is from the schematic netlists with estimated wire loads: the core has not been
-drawn yet.
+The figures of every row are in the README, with the state of the last sign-off run. The figures
+below come from the drawn core's extraction, in the runs named beside them; the array, the drivers
+and the SR latch are schematics with junction areas and estimated wire loads.
 
-Block figures measured while designing, each from `signoff sim signoff/sawgrass.toml BENCH` on
-2026-12-23:
-
-| quantity | figure | bench and corner |
+| quantity | figure | bench, corner and run |
 |---|---|---|
-| trim step at 27 °C, 1.2 V | 0.89 mV (ss), 1.17 mV (tt), 1.50 mV (ff) | trim, 2 to 8 dies |
-| threshold at codes 0 and 63 | −53 to −29 mV and 21 to 44 mV (tt) | trim, 8 dies |
-| raw latch offset σ | 8.6 mV (tt, 8 dies) | trim |
-| residual after the search | −0.54 to +0.63 mV (tt, 8 dies) | trim |
-| flush time | 0.53 ns (slow), 0.34 ns (tt), 0.26 ns (fast) | flush |
-| FL delay after the falling edge | 8.5 ns (slow), 4.7 ns (tt), 3.4 ns (fast) | flush |
-| analog power, one read a cycle | 3.15 µW (tt) | power |
-| standby current | 25.8 nA (fast, 85 °C, 1.32 V) | standby |
-| pair σ of V1 − V2 at the sampling edge | 39.2 and 43.6 mV (tt, dies 1 and 2); 42.2 mV pooled over 256 pairs (slow) | enrol (tt); settle (slow), docs/records/settle_drift.md |
-| largest settling drift over all pairs | 0.73 to 1.12 mV a die (slow, 8 dies) | settle |
-| replica level against the pairs' common mode, 27 °C, 1.2 V | 447 to 457 mV against 438 to 446 mV (tt, dies 1 and 2) | enrol |
-| latch input noise | 1.4 to 3.1 mV rms over 100 kHz to 1 GHz, an estimate from .noise with the clock held part way | noise |
+| replica level at 27 °C, 1.2 V | 235 to 261 mV (ss), 387 to 411 mV (tt), 531 to 555 mV (ff) | trim, 2 dies a corner, `signoff sim signoff/cmp_core.toml trim --corner tt,slow,fast --samples 2 --at vdd=1.2 --at temp=27` and the same on `signoff/sawgrass.toml` (2026-12-24) |
+| replica level at 85 °C, 1.32 V, fast | 700 to 719 mV | trim, `--corner fast --at vdd=1.32 --at temp=85` (2026-12-24) |
+| trim step at the replica level, 27 °C, 1.2 V | 1.25 to 1.28 mV (ss), 1.26 to 1.31 mV (tt), 1.17 to 1.22 mV (ff) | trim on `signoff/sawgrass.toml`, 2 dies a corner (2026-12-24) |
+| span, half of thr63 − thr0 | 38 to 42 mV | same runs |
+| residual after the search | −0.52 to +0.70 mV | same runs |
+| trimmed offset at fast, 85 °C, 1.32 V | 0.33 to 0.61 mV | trim, 2 dies (2026-12-24) |
+| flush time after FL crosses half the supply | 0.40 to 0.66 ns at every corner and hot at each supply | flush (2026-12-24) |
+| FL rising after the first output crosses half the supply | 0.45 to 0.83 ns | flush, same runs |
+| latch decision with the inputs tied (a near-tie) | 7.9 ns (slow), 11.4 ns (tt), 20 ns (fast, 85 °C) | flush, same runs |
+| analog power, one read a cycle | 5.27 µW (tt), 8.32 µW (fast) | power, `signoff sim signoff/sawgrass.toml standby power --corner fast,tt` (2026-12-24) |
+| standby current | 30.2 nA (fast, 85 °C, 1.32 V) | standby, same run |
+| pair σ of V1 − V2 | 44.6 and 39.6 mV (tt, dies 1 and 2) | enrol, clean-clone run of 2026-12-24 |
+| masked pairs | 25.0 and 12.5 % (tt, dies 1 and 2), no flips | enrol, same run |
+| latch and bus noise, input-referred, transient estimate | 0.62 mV (tt), 0.49 mV (slow), 0.71 mV (fast), each ±15 % | noise, `signoff sim signoff/sawgrass.toml noise --corner tt` and slow, fast (2026-12-24); the .noise figure beside it is 0.55 to 0.62 mV |
+
+Both noise figures are estimates: ngspice has no periodic noise analysis, and its devices are silent
+in a transient, so the noise bench adds seeded sources sized from .noise at the integration point and
+takes σ from the fraction of ones around the threshold. The bus's own charging noise is a physical
+estimate (m·kT/2C of two diode-connected devices in subthreshold), not a simulation.
+
+## The drawn core
+
+cmp_core is drawn by `layout/cmp_core.tcl` (`make layout`), 26.1 × 71.3 µm, with the input pair as
+a common-centroid cross-quad with dummies, the cross pairs interleaved, and the DAC as four rows of
+shared-diffusion strips whose bits sit on the array's centre for p and for q, p and q mirror images,
+inside a substrate-tie ring. It is DRC clean in the kit's KLayout deck and matches its schematic in
+LVS (`signoff run signoff/cmp_core.toml`, SIGNOFF PASS in the clean-clone run of 2026-12-24). The
+extraction puts about 20 fF of wiring on each of p and q and 19 fF on dp and dn; that wiring is the
+latch's integration capacitance.
+
+![cmp_core layout](cmp_core_layout.png)
 
 ## Offset before and after trim
 
-Before trim the latch's threshold is its raw offset, with σ of 8.6 mV at the typical corner (8
-dies). After the search at 27 °C and 1.2 V the residual is within about half a step, and across the
-supply and temperature grid the trimmed offset is the row offset_trimmed of the table of results.
+Before trim the latch's threshold is its raw offset: −4.3 to +1.8 mV over the two dies a corner of
+the trim runs above (σ of 3.2 mV over eight dies in hand-run sizing decks at 27 °C and 1.2 V, on the
+schematic before drawing, not kept). After the search at 27 °C and 1.2 V the residual is within about half a
+step, and at fast, 85 °C, 1.32 V the trimmed offset stayed under 0.61 mV. The trimmed offset over
+eight dies and the whole supply and temperature grid is the row offset_trimmed, not yet seen to the
+end of a sign-off run with the drawn core. In the whole circuit the trim code sits two to three steps
+above the combined search (`signoff/pending`, trim_mode_offset), which a read's offset carries too.
 
 ## Bench run times
 
-Times of one run of each bench, from the `signoff sim` runs of 2026-12-23 named in the review table,
-with six to eight runs sharing the 8 cores. A sign-off run starts every run of every row, so its
-wall time is set by the chip bench's slow corner and by the 24 enrolment dies.
+Times from the clean-clone run of 2026-12-24, with the machine shared by other runs (load 10 on 8
+cores), before the array deck's low phase was cut from 20 to 10 ns and the enrolment's thresholds
+from two levels a condition to one.
 
 | bench | runs in a sign-off | one run |
 |---|---|---|
-| chip | 6 (3 corners × 2 dies) | 21 min (tt), 26 min (slow): the transient of 151 cycles is 19 to 25 min, the reference 2 to 2.5 min |
-| enrol | 24 (3 corners × 8 dies) | about 10 min: array deck 6 min, search and thresholds 3 min, noise 5 s |
-| trim | 216 (3 corners × 9 conditions × 8 dies) | 17 to 30 s |
-| settle | 8 (slow) | about 4 min |
-| flush, power, standby | 3, 1, 1 | 12 to 32 s |
-| fsm_tb, reset_x | 1 each | a few seconds |
+| chip | 6 (3 corners × 2 dies) | transient 39 to 43 min, reference about 5 min |
+| enrol | 24 (3 corners × 8 dies) | 34 min: array deck 21, search 0.4, thresholds 12, noise 1.5 |
+| trim | 216, and 54 on the drawn core alone | about 1 min at hot conditions, 40 s elsewhere |
+| settle | 8 (slow) | not seen in that run |
+| cmp_core configuration | DRC, LVS, extraction, 54 trim runs, one fault | 19 min in all |
 
-The sum is about 500 core-minutes. The sign-off run of 2026-12-23 in a clean clone (`bash .ci/run`)
-took 68 minutes on 8 cores, more than twice the 30 minutes aimed at: the chip runs start after the
-enrolment dies and last 26 minutes at slow and fast.
-
-## Hand-run figures
-
-These came from decks run by hand while the array was sized, on the cell at 0.15/0.13 µm before the
-stack was lengthened to 0.18 µm. The decks are not kept in the project, so the figures are given for
-orientation only. One stack with its output at 0 V carried 91.6 nA at the slow corner, falling about
-tenfold every 110 mV. The bus capacitance, from a 0 to 0.3 V ramp with cmp_core present, was 22.5 fF
-at slow and 21.1 fF at fast (22.0 fF at fast with the 0.18 µm stack). With V1 and V2 held at 0.5 V at
-the fast corner and 85 °C, the buses leaked 8.2 and 6.9 nA (19.8 and 17.4 nA with the 0.18 µm
-stack), about 0.5 nA from each idle cell.
+The whole run costs several hundred core-minutes against the 200 aimed at (DR-19, open).
+`tools/bench_cost.py` writes each bench's core-minutes from a finished run's folders.

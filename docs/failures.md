@@ -104,8 +104,8 @@ integrated noise is always `noise2`.
 ## The test switches were off at the fast corner's replica level
 The hv NMOS switches (0.6/0.45 µm, gate at `test`) had 0.4 to 7 MΩ at the 0.7 to 0.8 V replica level of
 ff, 85 °C, 1.32 V (DR-13), so in test mode the buses never reached vrep. They are now CMOS gates of lv
-0.3/0.13 µm devices, the complement of `test` made by an hv inverter inside puf_array, which gains a
-vdd port. A longer lv gate leaks more, not less (the halo lowers its threshold: 0.39 nA at 0.13 µm,
+0.3/0.13 µm devices with their complement made by hv inverters inside puf_array, which gains a vdd
+port (gated by `test` at first, now by `chr`: see the puf_array comment). A longer lv gate leaks more, not less (the halo lowers its threshold: 0.39 nA at 0.13 µm,
 2.9 nA at 0.3 µm, ff, 85 °C, 0.8 V), so the gates stay at minimum length. In test mode the buses now
 sit 0.45 to 1.34 mV below vrep at the sampling edge and V1 − V2 is −0.05 to −0.22 mV (fast die 1,
 nine conditions).
@@ -135,8 +135,8 @@ Once the latch ran from the read clock, the array deck at ff, 85 °C, 1.32 V lef
 undecided for the whole low phase (dp and dn at 0.53 and 0.51 V); with no decision there was no flush,
 and the next pair started from the held buses and read 3 to 19 mV off. Gear at the deck's 1 ns maximum
 step damped the regeneration: with 0.05 ns, or with trap, the same read decided in 6 ns, and at reltol
-1e-4 with 1 ns one latch still froze. The deck now runs at a 0.5 ns maximum step and checks that FL rose
-after every cycle (the settle deck too); a die without it fails.
+1e-4 with 1 ns one latch still froze. While the deck ran the latch it kept a 0.5 ns maximum step and checked
+that FL rose after every cycle (the settle deck too); a die without it failed.
 
 ## Running the latch moved V1 − V2 at the sampling edge
 Taken where the clock crosses half the supply, V1 − V2 held the start of the latch's kickback (its
@@ -152,7 +152,8 @@ missed it.
 With the resized latch (input pair 2.4/1.5 µm) a decision at ff, 85 °C takes 10 to 35 ns as the inputs
 go from 0.7 to 0.9 V (they rise to about 0.9 V after the edge), and a near-tie takes 20 ns in the flush
 bench. The array deck's 20 ns, then 30 ns, low phase ended first at 85 °C: FL never rose, and every
-later read started high and decided later still. The deck's low phase is now the operation's 50 ns.
+later read started high and decided later still. The deck's low phase went to the operation's 50 ns,
+until the deck held the latch in reset again (below).
 
 ## The latch was sized and trimmed at an input level that the array never gives
 The first cut's latch was sized with its inputs at a fixed 0.25 V, while the replica stack gives
@@ -200,7 +201,7 @@ With the latch deciding in every cycle, a 100 ns period and a 0.5 ns step, one d
 conditions took about 26 minutes at tt (eight runs sharing the machine), and the enrolment bench ran
 past its 30 minutes; 24 dies would have cost more than the whole CI's time. The array and settle decks
 hold the latch in reset again, as its load, and a kit buffer holds fl_drv's decision input high, so
-FL follows the clock's fall and the low phase is back to 20 ns at a 1 ns step. The price is the
+FL follows the clock's fall and the low phase is cut to 10 ns at a 1 ns step. The price is the
 shift that the running latch puts on V1 − V2 (−0.14 to −0.42 mV on fast die 1, above), which the
 enrolment judge and the chip bench's reference now leave out: a third of a step, inside the chip
 bench's one-step guard band and small against the ±8.75 mV window. The decision-released flush itself
