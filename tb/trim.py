@@ -2,8 +2,8 @@
 the array gives at the row's condition.
 
 Both levels come from one array deck of the same die (cmp_core and puf_array in the order of
-sawgrass_top) in test mode, where both buses sit at the replica's output. The raw offset is the
-threshold at code 32 with th on, which is code 31.5.
+sawgrass_top) in test mode, where both buses sit at the replica's output. The raw offset, printed at
+27 C and 1.2 V, is the threshold at code 32 with th on, which is code 31.5.
 """
 
 import sys
@@ -33,21 +33,24 @@ def main():
     script.condition(*here)
     # 8 rounds over 24 mV resolve 94 uV
     script.threshold("trimmed", None, read_level, span=0.024, rounds=8)
-    script.threshold("raw", latch.CODES // 2, read_level, th=True, span=0.064, rounds=8)
+    if home:
+        # the raw offset at the replica level of 27 C and 1.2 V alone: at the other eight conditions
+        # it cost a third of the bench's 216 runs
+        script.threshold("raw", latch.CODES // 2, read_level, th=True, span=0.064, rounds=8)
 
     found, trials, searches = latch.run("trim", HOME[0], trim_level, script)
     code = latch.sar_code(searches.get("trim", []))
-    trimmed, raw = (latch.threshold(trials.get(name, [])) for name in ("trimmed", "raw"))
+    trimmed = latch.threshold(trials.get("trimmed", []))
     signature, = spice.need(found, "sig_cmp", where="trim")
 
     print(f"vos_mv = {abs(trimmed) * 1e3:.4f}")
     print(f"vos_signed_mv = {trimmed * 1e3:.4f}")
-    print(f"vos_raw_mv = {raw * 1e3:.4f}")
     print(f"code = {code}")
     print(f"level_trim_mv = {trim_level * 1e3:.2f}")
     print(f"level_read_mv = {read_level * 1e3:.2f}")
     if home:
-        bottom, top = (latch.threshold(trials.get(name, [])) for name in ("bottom", "top"))
+        bottom, top, raw = (latch.threshold(trials.get(name, [])) for name in ("bottom", "top", "raw"))
+        print(f"vos_raw_mv = {raw * 1e3:.4f}")
         print(f"resid_mv = {trimmed * 1e3:.4f}")
         print(f"thr0_mv = {bottom * 1e3:.4f}")
         print(f"thr63_mv = {top * 1e3:.4f}")

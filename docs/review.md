@@ -17,7 +17,7 @@ The sign-off run named as "the sign-off run" is the one of the README's table of
 | DR-7 step at each process | step 1.25 mV ± 5 % at the replica level at 27 °C and 1.2 V | trim bench prints `step_mv` and `span_mv` | see DR-16 |
 | DR-8 trim common mode | two replica cells on vrep | enrol bench prints `replica_mv` beside `pair_cm_mv` at 27 °C and 1.2 V | enrol prints both; not read out in this session's runs |
 | DR-9 MOS-gate DAC units | NMOS gate-capacitor units with switched gates, no MIM | power bench | shown: 5.27 µW at tt with the drawn core (same run as DR-6) |
-| DR-10 offset drift of the trim | step drift f measured over the grid | trim bench prints `vos_raw_mv` at each condition and `step_mv` at 27 °C and 1.2 V | trimmed offset under 0.61 mV at fast, 85 °C, 1.32 V and under 0.52 mV at tt, 85 °C, both supplies (trim runs of 2026-12-24, two dies); the step at each condition is not printed, to halve the bench's cost |
+| DR-10 offset drift of the trim | step drift f measured over the grid | trim bench prints `vos_raw_mv` and `step_mv` at the replica level of 27 °C and 1.2 V, and the trimmed offset at every condition | trimmed offset under 0.61 mV at fast, 85 °C, 1.32 V and under 0.52 mV at tt, 85 °C, both supplies (trim runs of 2026-12-24, two dies); the step and the raw offset at the other eight conditions are not printed, to halve the bench's cost |
 | DR-11 CI budget | enrol decks are prefixes without the logic | run time of one enrol die in the datasheet | see DR-19 |
 | DR-12 pair σ | cells near minimum size | enrol bench prints `pair_sigma_mv` | open: 39 to 44 mV at tt in the first cut; the 45 mV sizing target is not reached |
 
