@@ -124,6 +124,11 @@ def parse_reads(text, conditions):
         if sorted(slot) != list(range(PAIRS)):
             raise DieFailed(f"condition {conditions[index]}: {PAIRS - len(slot)} pairs not read")
         reads[index] = [slot[k] for k in range(PAIRS)]
+    return reads, parse_replicas(text, conditions)
+
+
+def parse_replicas(text, conditions):
+    """{condition index: replica level}; every condition must have one."""
     replicas = {}
     for index, level in REPLICA.findall(text):
         try:
@@ -132,7 +137,7 @@ def parse_reads(text, conditions):
             raise DieFailed(f"garbled replica level at condition {index}: {level}") from None
     if sorted(replicas) != list(range(len(conditions))):
         raise DieFailed("a replica level is missing")
-    return reads, replicas
+    return replicas
 
 
 def parse_test(text, conditions):
@@ -182,14 +187,7 @@ def replica_levels(conditions, name="replica"):
     found, text = spice.run(name, array_deck(conditions, pairs=0))
     for index, cycle in UNFLUSHED.findall(text):
         raise DieFailed(f"condition {conditions[int(index)]}: no flush after cycle {cycle}")
-    levels = {}
-    for index, level in REPLICA.findall(text):
-        try:
-            levels[int(index)] = float(level)
-        except ValueError:
-            raise DieFailed(f"garbled replica level at condition {index}: {level}") from None
-    if sorted(levels) != list(range(len(conditions))):
-        raise DieFailed(f"{name}: a replica level is missing")
+    levels = parse_replicas(text, conditions)
     return [levels[index] for index in range(len(conditions))]
 
 
