@@ -23,9 +23,13 @@ build/logic/puf_cosim.vvp: rtl/trim_fsm.sv rtl/puf_ctrl.sv rtl/puf_cosim.sv
 	mkdir -p build/logic
 	iverilog -g2012 -s puf_cosim -o $@ $^
 
-# trim, enrol and read die 1 at typical
+# trim, enrol and read dies 1 and 2 at typical: the transient's progress every 30 s, then each die's
+# code, mask and response and its errors against the combined benches (signoff sim takes two dies at least)
 die: all
-	signoff sim $(CONFIG) chip --corner tt --samples 2
+	rm -rf build/die
+	signoff sim $(CONFIG) chip --corner tt --samples 2 --out build/die > build/die.log 2>&1 & pid=$$!; \
+	$(PYTHON) tools/die_report.py build/die/spec/chip --watch $$pid; status=$$?; \
+	wait $$pid || status=1; tail -n 3 build/die.log; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

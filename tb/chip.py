@@ -144,6 +144,7 @@ def transient_deck(vdd, vvp):
     lines += [f"xb_{pin} {pin} {pin}_in vdd 0 sg13g2_buf_1" for pin in pins]
     stop = START + CYCLES * PERIOD
     # reltol 1e-3 gave the same code and all 96 answers as 1e-4 on tt die 1, in two thirds of the time
+    # no KLU here: with it one of twelve transients stopped with 'timestep too small' mid-decision
     lines.append(".option reltol=1e-3")
     control = ["set noaskquit", "save v(clk)",
                f"let sig = {latch.signature('xtop.xcmp')} * 1000", "echo sig_cmp = $&sig",

@@ -4,7 +4,7 @@ The array deck instantiates cmp_core, puf_array, the 33 challenge drivers and th
 order of sawgrass_top, so a seed draws the same die here as in the whole circuit. The latch is held in
 reset and loads the buses. Each pair is read in its own cycle and V1 - V2 is taken at the sampling edge,
 as the clock starts to fall (SAMPLE).
-The last cycles run in test mode and give the replica level and each bus against it.
+The last cycle runs in test mode and gives the replica level and each bus against it.
 """
 
 import re
@@ -16,7 +16,8 @@ import latch  # noqa: E402
 import spice  # noqa: E402
 
 PAIRS = 32
-REPLICA_CYCLES = 2
+# one cycle in test mode: a second moved the level by under 20 uV
+REPLICA_CYCLES = 1
 # 50 ns of evaluation as in operation; the latch is held in reset as the buses' load and a bench buffer
 # holds fl_drv's decision input high, so FL follows the clock's fall and the low phase is cut to 10 ns
 # (the buses are below 10 mV within 1 ns of FL rising at every corner, flush bench).
@@ -53,7 +54,7 @@ def _pulses(cycles, level="{vdd}", start_high=False):
 def array_deck(conditions, pairs=PAIRS):
     """Deck body reading the first `pairs` pairs once at each (vdd, temp) in turn, on one mismatch draw.
 
-    After the pairs, two cycles in test mode take the replica level on both buses, V1 - V2 and each
+    After the pairs, a cycle in test mode takes the replica level on both buses, V1 - V2 and each
     bus against vrep at the sampling edge."""
     vdd = conditions[0][0]
     lines = [spice.head(["cmp_core", "puf_array", "ch_drv", "fl_drv"]),
@@ -78,7 +79,8 @@ def array_deck(conditions, pairs=PAIRS):
     lines += [f'.include "{spice.KIT_STDCELLS}"']
     stop = START + (pairs + REPLICA_CYCLES) * PERIOD
     # reltol 1e-3 and a 1 ns step moved V1 - V2 by under 0.05 mV against 1e-4 and 0.5 ns, in a third of the time
-    lines += [".option reltol=1e-3"]
+    # KLU gave the same reads to 1 uV in four fifths of the time
+    lines += [".option reltol=1e-3 klu"]
     control = ["set noaskquit", "save v(v1) v(v2) v(clk) v(fl) v(xarray.vrep)", f"let sig = {CELL_SIGNATURE} * 1000", "echo sig_cell = $&sig"]
     for index, (supply, temp) in enumerate(conditions):
         control += [f"alterparam vread = {supply}", "reset", f"option temp={temp}",

@@ -66,11 +66,12 @@ def main():
     names, modes = {}, {}
     for condition, (vdd, temp) in enumerate(GRID):
         script.condition(vdd, temp)
-        # the pairs' mean level alone: over the spread of their levels (about 20 mV) the threshold
-        # moved by well under a bisection's resolution, and two levels doubled the bench's cost
+        # the pairs' mean level alone: two levels doubled the bench's cost. Six rounds over 12 mV
+        # resolve 0.19 mV as seven over 24 did: the thresholds of tt die 1 sat within 0.7 mV of
+        # their centres at every condition, the far codes' within 3.4 mV in the chip bench's reference
         modes[condition] = [statistics.fmean(cm for _, cm in reads[condition])]
         names[condition] = die.thresholds(script, f"g{condition}", codes if condition == ENROL else [code], modes[condition],
-                                          centre=lambda each: (each - code) * NOMINAL_STEP, rounds=7)
+                                          centre=lambda each: (each - code) * NOMINAL_STEP, span=0.012, rounds=6)
     _, trials, _ = latch.run("levels", 1.2, replica, script)
     levels = {condition: [{each: die.threshold_at(trials, names[condition], each, modes[condition], cm)
                            for each in (codes if condition == ENROL else [code])}

@@ -24,7 +24,8 @@ ROUNDS = 13
 # regenerate, and one still open after 50 ns would be open in operation too
 SETTLE = "50n"
 STEP = "60p"
-LONGEST = "60p"
+# 300 ps gave every decision of the 20 and 60 ps runs (docs/failures.md, "A 300 ps decision step")
+LONGEST = "300p"
 # a run stops once one output passes 0.8 of the supply; the answer counts only when the
 # outputs then differ by more than UNDECIDED (0.86 V or more at 1.08 V when settled)
 DECIDED = 0.8
@@ -112,16 +113,18 @@ def parse(text):
 
 def bench(supply, vcm, bus_kohm=40):
     """cmp_core first (its mismatch draws match sawgrass_top's), then the bench around it."""
-    netlist = Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text() if os.environ.get("SIGNOFF_NETLIST") else ""
-    blocks = ["cmp_core"] + ([] if ".subckt sr_latch" in netlist.lower() else ["sr_latch"])
+    blocks = ["cmp_core", "sr_latch", "clk_dly"]
     length = bus_kohm / 40 * 80
     lines = [spice.head(blocks),
-             "xcore inp inn clk t0 t1 t2 t3 t4 t5 th outp outn vdd vss cmp_core",
+             "xcore inp inn clkd t0 t1 t2 t3 t4 t5 th outp outn vdd vss cmp_core",
              "xsr outp outn resp respb vdd vss sr_latch",
+             "* the latch's clock through its delay, as in sawgrass_top: the gates open first",
+             "xdly clk clkd vdd vss clk_dly",
              "vvss vss 0 0",
              f"vsup vdd 0 dc {supply}",
-             "* bus: cell output impedance, the array's side of the bus (20 fF), and a gate that",
-             "* opens at the falling clock as ch does, so the latch decides on floating buses",
+             "* bus: cell output impedance, the array's side of the bus, and a gate that opens at the",
+             "* falling clock as ch does, so the latch decides on floating buses. With the latch in reset",
+             "* the array's bus is 30.7 fF at 0.4 V (cells off, 1 uA for 2 ns, tt); this input is 30.4 fF",
              f"vinp srcp 0 dc {vcm}",
              f"vinn srcn 0 dc {vcm}",
              f"xrp srcp bp vss rppd w=0.5u l={length:.1f}u",
@@ -130,8 +133,8 @@ def bench(supply, vcm, bus_kohm=40):
              "xgpp bp clkb inp vdd sg13_lv_pmos w=0.3u l=0.13u",
              "xgnn bn clk inn vss sg13_lv_nmos w=0.3u l=0.13u",
              "xgnp bn clkb inn vdd sg13_lv_pmos w=0.3u l=0.13u",
-             "xcp inp vss cap_cmim w=3.6u l=3.6u",
-             "xcn inn vss cap_cmim w=3.6u l=3.6u",
+             "xcp inp vss cap_cmim w=3.35u l=3.35u",
+             "xcn inn vss cap_cmim w=3.35u l=3.35u",
              "* clock through two inverters",
              "vclk clkin 0 pwl(0 1.08 0.3n 1.08 0.45n 0)",
              "xrc clkin clka vss rppd w=0.5u l=2u",

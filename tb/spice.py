@@ -16,7 +16,7 @@ VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*(?:$|\s+(?:at|from|w
 
 # the blocks each block instantiates
 PARTS = {"cmp_core": ("sa_latch", "trim_dac"), "puf_array": ("puf_cell",),
-         "sawgrass_top": ("cmp_core", "puf_array", "ch_drv", "fl_drv", "sr_latch")}
+         "sawgrass_top": ("cmp_core", "puf_array", "ch_drv", "fl_drv", "sr_latch", "clk_dly")}
 
 
 class SimulationFailed(RuntimeError):

@@ -31,8 +31,8 @@ def main():
         script.threshold("bottom", 0, trim_level, span=0.2, rounds=9)
         script.threshold("top", latch.CODES - 1, trim_level, span=0.2, rounds=9)
     script.condition(*here)
-    # 8 rounds over 24 mV resolve 94 uV
-    script.threshold("trimmed", None, read_level, span=0.024, rounds=8)
+    # 7 rounds over 16 mV resolve 0.13 mV; a trimmed offset past 8 mV stops the run (no flip in the span)
+    script.threshold("trimmed", None, read_level, span=0.016, rounds=7)
     if home:
         # the raw offset at the replica level of 27 C and 1.2 V alone: at the other eight conditions
         # it cost a third of the bench's 216 runs

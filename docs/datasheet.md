@@ -6,8 +6,11 @@ stages in series from CH, so its output charges the bus (V1 for cell A, V2 for c
 minus two thresholds, largely in subthreshold. On the falling clock edge the PMOS-input StrongARM
 latch compares V1 − V2 with its threshold, CH falls so that the buses float through the decision,
 and the flush line (FL) rises once an output of the latch has switched and discharges both buses
-within a nanosecond. The SR latch holds the answer, and the controller registers it at the next
-rising edge. A decision takes 5 to 20 ns, and up to 35 ns at ff, 85 °C, where the buses sit near
+within a nanosecond. The latch's clock comes through `clk_dly`: it follows clk's rise within
+0.2 ns, so the latch resets while FL still holds the buses, and clk's fall only after six hv
+inverter stages of ch_drv's kind (1.0 to 3.7 ns), so the latch fires once CH, CHR and the test gates
+are off, at every corner of process, supply and temperature. The SR latch holds the answer, and the
+controller registers it at the next rising edge. A decision takes 5 to 20 ns, and up to 35 ns at ff, 85 °C, where the buses sit near
 0.9 V after the latch's kickback; the 50 ns low phase covers it.
 
 The latch's offset is trimmed by a 6-bit binary-weighted DAC of MOS gate capacitors on its
@@ -62,15 +65,18 @@ and the SR latch are schematics with junction areas and estimated wire loads.
 |---|---|---|
 | replica level at 27 °C, 1.2 V | 235 to 261 mV (ss), 387 to 411 mV (tt), 531 to 555 mV (ff) | trim, 2 dies a corner, `signoff sim signoff/cmp_core.toml trim --corner tt,slow,fast --samples 2 --at vdd=1.2 --at temp=27` and the same on `signoff/sawgrass.toml` (2026-12-24) |
 | replica level at 85 °C, 1.32 V, fast | 700 to 719 mV | trim, `--corner fast --at vdd=1.32 --at temp=85` (2026-12-24) |
-| trim step at the replica level, 27 °C, 1.2 V | 1.25 to 1.28 mV (ss), 1.26 to 1.31 mV (tt), 1.17 to 1.22 mV (ff) | trim on `signoff/sawgrass.toml`, 2 dies a corner (2026-12-24) |
-| span, half of thr63 − thr0 | 38 to 42 mV | same runs |
-| residual after the search | −0.52 to +0.70 mV | same runs |
-| trimmed offset at fast, 85 °C, 1.32 V | 0.33 to 0.61 mV | trim, 2 dies (2026-12-24) |
-| flush time after FL crosses half the supply | 0.40 to 0.66 ns at every corner and hot at each supply | flush (2026-12-24) |
-| FL rising after the first output crosses half the supply | 0.45 to 0.83 ns | flush, same runs |
-| latch decision with the inputs tied (a near-tie) | 7.9 ns (slow), 11.4 ns (tt), 20 ns (fast, 85 °C) | flush, same runs |
-| analog power, one read a cycle | 5.27 µW (tt), 8.32 µW (fast) | power, `signoff sim signoff/sawgrass.toml standby power --corner fast,tt` (2026-12-24) |
-| standby current | 30.2 nA (fast, 85 °C, 1.32 V) | standby, same run |
+| trim step at the replica level, 27 °C, 1.2 V | 1.29 and 1.26 mV (ss), 1.23 and 1.17 mV (ff), dies 1 and 2 | trim, `signoff sim signoff/sawgrass.toml trim --corner slow,fast --samples 2 --at vdd=1.08,1.2,1.32 --at temp=-25,27,85` (2026-12-24, with clk_dly and the 30 fF bench bus) |
+| span, half of thr63 − thr0 | 38.9 to 40.6 mV | same run |
+| raw offset (threshold at code 31.5), 27 °C, 1.2 V | 1.6 and 5.6 mV (ss), 0.6 and 4.1 mV (ff) | same run |
+| residual after the search | −0.56 to +0.44 mV | same run |
+| trimmed offset over the 3 × 3 grid | 0.06 to 0.94 mV at ss and ff, two dies each | same run |
+| flush time after FL crosses half the supply | 0.38 to 0.75 ns at every corner and hot at each supply | flush, `signoff sim signoff/sawgrass.toml flush --corner tt,slow,fast` and the same with `--at vdd=1.08,1.32 --at temp=85` (2026-12-24, with clk_dly) |
+| FL rising after the first output crosses half the supply | 0.48 to 0.96 ns | flush, same runs |
+| latch decision with the inputs tied (a near-tie), from clk's fall | 15 to 20 ns (slow), 18 to 23 ns (tt), 27 to 29 ns (fast) | flush, same runs |
+| analog power, one read a cycle | 5.76 µW (tt) | power, `signoff sim signoff/sawgrass.toml power --corner tt` (2026-12-24, with clk_dly) |
+| standby current | 31.3 nA (fast, 85 °C, 1.32 V) | standby, `signoff sim signoff/sawgrass.toml standby --corner fast` (2026-12-24, with clk_dly) |
+| latch fires after clk falls / resets after clk rises | 1.0 to 3.7 ns / 0.08 to 0.20 ns, 0.40 to 1.37 ns after chrb crosses half the supply | test-mode copy of the flush deck at the three processes, 1.08 and 1.32 V, −25 and 85 °C (hand run, 2026-12-24) |
+| logic after the kit's OpenROAD flow | 0 routing violations, setup slack 12.93 ns (slow), hold slack 0.0067 ns (fast), 5 % derate | flow, `signoff sim signoff/sawgrass.toml flow` (2026-12-24) |
 | pair σ of V1 − V2 | 44.6 and 39.6 mV (tt, dies 1 and 2) | enrol, clean-clone run of 2026-12-24 |
 | masked pairs | 25.0 and 12.5 % (tt, dies 1 and 2), no flips | enrol, same run |
 | latch and bus noise, input-referred, transient estimate | 0.62 mV (tt), 0.49 mV (slow), 0.71 mV (fast), each ±15 % | noise, `signoff sim signoff/sawgrass.toml noise --corner tt` and slow, fast (2026-12-24); the .noise figure beside it is 0.55 to 0.62 mV |
@@ -94,13 +100,13 @@ latch's integration capacitance.
 
 ## Offset before and after trim
 
-Before trim the latch's threshold is its raw offset: −4.3 to +1.8 mV over the two dies a corner of
-the trim runs above (σ of 3.2 mV over eight dies in hand-run sizing decks at 27 °C and 1.2 V, on the
-schematic before drawing, not kept). After the search at 27 °C and 1.2 V the residual is within about half a
-step, and at fast, 85 °C, 1.32 V the trimmed offset stayed under 0.61 mV. The trimmed offset over
-eight dies and the whole supply and temperature grid is the row offset_trimmed, not yet seen to the
-end of a sign-off run with the drawn core. In the whole circuit the trim code sits two to three steps
-above the combined search (`signoff/pending`, trim_mode_offset), which a read's offset carries too.
+Before trim the latch's threshold is its raw offset: 0.6 to 5.6 mV over the two dies at ss and ff in
+the trim run above (σ of 3.2 mV over eight dies in hand-run sizing decks at 27 °C and 1.2 V, on the
+schematic before drawing, not kept). After the search at 27 °C and 1.2 V the residual is within
+half a step, and over the 3 × 3 grid of supply and temperature the trimmed offset stayed within
+0.06 to 0.94 mV on those four dies (extracted core). The row offset_trimmed takes eight dies at
+every corner. In the whole circuit the trim code sits up to two steps from the combined search on
+some dies (`signoff/pending`, trim_mode_offset), which a read's offset carries too.
 
 ## Bench run times
 

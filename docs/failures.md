@@ -183,12 +183,35 @@ trim bench's own script, not kept) gave, against the first cut's 7.0 mV:
    temp=27`, 2026-12-24). A 1/0.4 µm tail, tried to bring ff's step up to tt's, left decisions
    at 85 °C over 19 ns, and the tail stays 1/0.13 µm. The step at ff stays 7 % under tt's.
 
-## A 60 ps decision step
+## A 60 ps decision step, then 300 ps
 The decision transients ran with a 20 ps maximum step. At 40 ps and 60 ps the thresholds at codes
 0 and 63 of one die at ss, −25 °C, 1.08 V and at ff, 85 °C, 1.32 V came out equal to the 20 ps ones
 at 0.1 mV resolution, in 44 to 67 % of the time (hand runs of the trim bench's own script), so the
-benches use 60 ps. The decision window is the clock's 50 ns low phase, since a trial near the
+benches used 60 ps. The decision window is the clock's 50 ns low phase, since a trial near the
 threshold at ff, 85 °C takes over 25 ns.
+At 60 ps the trim bench still cost about 45 s a run, and its row has 216 runs (DR-19). The trim
+bench's own decks of 2026-12-24 (drawn core; ss and ff dies 1 and 2 at 27 °C, 1.2 V with the search,
+codes 0 and 63, the raw offset and the trimmed offset; tt dies 1 and 2 at 85 °C, 1.32 V), re-run by
+hand at 300 ps, gave every one of their decisions, so every threshold and search bit, as at 60 ps,
+in 35 to 40 % of the time. At 1 ns the search of tt die 1 at 85 °C kept another code and the step of
+ss die 2 moved by 0.4 mV at code 0, so 1 ns was not kept. The benches use 300 ps.
+
+## The array and settle decks spent their time in the device models
+An array deck at one condition took 65 s for 3561 time points at tt (18 ms a point, three Newton
+iterations of about 6 ms: the kit's PSP devices, 254 of them in the extracted core held in reset).
+With `.option klu` the same deck gave every pair's V1 − V2 and common mode to the last printed digit
+in 52 s, and the replica deck its levels to 1 µV; a 2 ns maximum step saved as much but moved V1 − V2
+by up to 0.4 mV, `trtol=20` 7 % at 6 µV and `method=trap` moved it by 0.19 mV, none kept. The array,
+replica and settle decks use KLU (not `.noise`, which it breaks). The replica deck's second cycle in
+test mode moved the level by under 20 µV at 1.08, 1.2 and 1.32 V, so it runs one.
+Driving the select lines through 2 kΩ poly resistors in place of ch_drv moved the common mode by
+9 mV and V1 − V2 by up to 0.19 mV (the cells start with the line, and ch_drv's hv stages delay and
+slow its edge); keeping ch_drv's line stage and leaving out its input stage brought that to 6 µV at
+tt and 31 µV at ss, −25 °C, but the array deck ran no faster (53 s against 50 s, the two run side by
+side), so the array deck keeps the 33 whole drivers. The settle deck, which drove every line through
+a stdcell buffer and a whole ch_drv, now holds the line stages alone: the worst drift of slow dies 1
+and 2 moved from 1.797 and 1.268 mV to 1.809 and 1.234 mV, in 129 s against 231 s a die (hand runs
+of the generated decks on the signoff run's header, 2026-12-24).
 
 ## The whole-circuit transient at reltol 1e-4
 The chip transient took 20 to 33 minutes a die. At `reltol=1e-3` the same die at tt gave the same
@@ -216,3 +239,31 @@ within one code. The reference now centres its threshold bisections on its own s
 that the latch sees in test mode (the replica stack through the test switches in the transient,
 poly resistors and MIM capacitors in the reference), so kickback onto the high-impedance replica at
 the high common mode of the fast corner is the first suspect.
+
+## The whole-circuit trim sat two codes from the combined search (attempts 2 and 3)
+In the clean-clone run of 2026-12-24 (commit cc2309d) the transient trimmed tt dies 1 and 2 to 32 and
+30 and fast die 1 to 34, two or three codes above the combined benches' search (30, 28, 31). In test
+mode the gates to vrep open as CHR falls, up to a nanosecond after the latch's tail turns on, so part
+of the latch's kickback was shared between the buses through vrep, while the bench opened its gates
+on the latch's own edge.
+Attempt 2: `clk_dly`, four hv inverters of ch_drv's kind on the latch's clock, so that the latch
+fires after the test gates and the selected cells are off. The tail turned on 0.2 to 0.6 ns after
+chrb crossed half the supply, with chr at ground and chrb at the supply, at the three processes and
+the corners of supply and temperature (a test-mode copy of the flush deck). The transient then gave
+28 and 28 at tt, 28 and 26 at slow and 33 and 29 at fast, against 30, 27, 28, 29, 31 and 27 from
+the combined search: slow met, tt die 1 and both fast dies two codes off (`signoff sim
+signoff/sawgrass.toml chip --corner tt,slow,fast --samples 2`, 2026-12-24). That delay also moved the
+latch's reset 1 to 3 ns past clk's rise, after FL had let the buses go.
+Attempt 3: `clk_dly` as clk or clk delayed by six hv stages, through an lv NOR and inverter: the latch
+resets within 0.08 to 0.2 ns of clk's rise as FL falls, and fires 1.0 to 3.7 ns after clk's fall,
+0.40 to 1.37 ns after chrb crosses half the supply, at every corner of process, supply and
+temperature. The latch bench's own bus was 33.8 fF against the array's 30.7 fF (1 µA for 2 ns into a
+bus at 0.4 V, cells off, latch in reset, tt), and 3 fF less moved tt die 1's search by one code; its
+MIM is now 3.35 µm a side, 30.4 fF with the latch. The transient gave 29, ?, 28, 27, 32 and 30 against
+30, ?, 30, 26, 31 and 27 from the combined search on the re-sized bench: tt die 1, slow die 2 and fast
+die 1 met, slow die 1 and fast die 2 two and three codes off, tt die 2 stopped with 'timestep too small'
+mid-decision under KLU, which the transient no longer uses. The remaining difference moves from die to
+die in both directions, so it is not the bus capacitance; the test gates' own mismatch (their charge
+as they open differs between the buses, and the bench's gates are bench devices with draws of their
+own) and the replica level at the moment the latch fires are what the two decks still do not share.
+
