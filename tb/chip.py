@@ -149,7 +149,8 @@ def transient_deck(vdd, vvp):
     control = ["set noaskquit", "save v(clk)",
                f"let sig = {latch.signature('xtop.xcmp')} * 1000", "echo sig_cmp = $&sig",
                f"let sig = {SIG_CELL} * 1000", "echo sig_cell = $&sig",
-               f"tran 0.1n {stop:.4e} 0 0.5n"]
+               # 0.4 ns: at 0.5 ns tt die 2 stopped with 'timestep too small' 15 ns into an idle read's decision
+               f"tran 0.1n {stop:.4e} 0 0.4n"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 

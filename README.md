@@ -52,32 +52,34 @@ From `signoff run signoff/sawgrass.toml` at commit d74bc6a, 2026-12-24 00:04 UTC
 This table is still the one of the first cut's sign-off run, from the schematic netlists. Since
 then cmp_core is drawn and every row simulates its extraction, the latch is resized for a 1.25 mV step
 and a smaller raw offset at the array's real input level, the test gates and the flush are redesigned,
-and the noise is a transient estimate. The clean-clone run of these changes (2026-12-24) was stopped
-before its end, so no table is generated from it. What it showed before it stopped: the drawn core's
-own configuration, `signoff/cmp_core.toml`, ended SIGNOFF PASS (DRC clean, LVS matched, its trimmed
-offset within 4 mV at every condition on two dies per corner, its planted layout fault caught). In
-the whole circuit every answer of the whole-circuit transients at tt agreed with the combined benches,
-but the transient's trim code sat two codes above the combined search on both tt dies (and three on
-fast die 1), so rows function_tt and function are missed; function_tt had been met by the first cut.
-The cause and the other open items are in `signoff/pending`. Nothing here is signed off.
+the latch's clock comes through `clk_dly` (it fires after the test gates and the selected cells are
+off), the noise is a transient estimate and the logic goes through the kit's OpenROAD flow. No
+clean-clone run of these changes has ended yet, so no table is generated from them; the hand runs of
+each bench that this work made are named in `docs/datasheet.md` and `docs/failures.md`. What they
+show: the drawn core DRC clean and LVS matched; offset_trimmed within 0.94 mV over the 3 × 3 grid on
+four dies at ss and ff; settle 1.22 to 1.81 mV over eight slow dies; flush, power (5.76 µW) and
+standby (31.3 nA) met; the logic routed with 0 violations and positive slack at slow and fast. In the
+whole circuit the trim code of some dies sits two or three codes from the combined benches' search
+(row function, `signoff/pending`); both tt dies are within one code (row function_tt). Nothing here is signed off.
 
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with
-ngspice, xschem, Magic, KLayout, netgen, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line
+ngspice, xschem, Magic, KLayout, netgen, Icarus Verilog, OpenROAD with its flow scripts (`FLOW_HOME`) and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
 | command | what it does |
 |---|---|
-| `make die` | builds the netlists and the logic, then trims, enrols and reads die 1 (and die 2) at the typical corner in one whole-circuit transient, and prints the trim code, mask and response |
+| `make die` | builds the netlists and the logic, then trims, enrols and reads dies 1 and 2 at the typical corner, one whole-circuit transient each (about 25 minutes, the two side by side); prints every 30 s how far each transient has gone, then each die's trim code, mask and response and its errors against the combined benches |
 | `make test` | builds everything from source (the cell netlist, the logic and the drawn core), runs the Python tests, runs `signoff run` on `signoff/cmp_core.toml` and `signoff/sawgrass.toml` together and prints `signoff/pending` |
 
 The whole-circuit transient of die 1 at the typical corner (the run that `make die` makes) gave trim
-code 32 (the combined benches of the same die gave 30, two codes off, which the chip row counts as one
-error), the mask `00001101000000000000000000010010` (pairs 4, 5, 7, 27 and 30 masked, pair 0 first)
-and the response `10011101000011111001010110011001`, with no answer differing from the combined
-benches (chip bench of the clean-clone run of 2026-12-24, tt sample 1).
+code 29 (the combined benches of the same die gave 30, within the one code that the chip row allows),
+the mask `00001111000000000110000000010010` (pairs 4 to 7, 17, 18, 27 and 30 masked, pair 0 first)
+and the response `10011101000011111001010110011011`, with no error against the combined benches
+(`signoff sim signoff/sawgrass.toml chip --corner tt --samples 2`, 2026-12-24, at a 0.5 ns step;
+the bench now steps at 0.4 ns, which gave the same code).
 
 ## Documents
 

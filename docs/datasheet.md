@@ -110,17 +110,18 @@ some dies (`signoff/pending`, trim_mode_offset), which a read's offset carries t
 
 ## Bench run times
 
-Times from the clean-clone run of 2026-12-24, with the machine shared by other runs (load 10 on 8
-cores), before the array deck's low phase was cut from 20 to 10 ns and the enrolment's thresholds
-from two levels a condition to one.
+Times of this session's hand runs of 2026-12-24 (`signoff sim`, the run folders named in
+docs/failures.md), with 8 to 13 runs sharing the 8 cores; a clean-clone run of these changes has not
+ended yet, so the wall time of the whole sign-off run is not recorded here.
 
 | bench | runs in a sign-off | one run |
 |---|---|---|
-| chip | 6 (3 corners × 2 dies) | transient 39 to 43 min, reference about 5 min |
-| enrol | 24 (3 corners × 8 dies) | 34 min: array deck 21, search 0.4, thresholds 12, noise 1.5 |
-| trim | 216, and 54 on the drawn core alone | about 1 min at hot conditions, 40 s elsewhere |
-| settle | 8 (slow) | not seen in that run |
-| cmp_core configuration | DRC, LVS, extraction, 54 trim runs, one fault | 19 min in all |
+| chip | 6 (3 corners × 2 dies) | transient 21 to 33 min, reference 2 to 3 min |
+| enrol | 24 (3 corners × 8 dies) | 12.7 min: array deck at nine conditions 9.7, search 0.2, thresholds 1.7, noise 1 |
+| trim | 216, and 54 on the drawn core alone | 43 s of CPU on average (36 runs at slow and fast over the grid in 9.6 min on 4 slots) |
+| settle | 8 (slow) | 2.2 min |
+| flow | 1 | 2.5 min |
+| flush, power, standby | 3, 1, 1 | under a minute each |
 
-The whole run costs several hundred core-minutes against the 200 aimed at (DR-19, open).
+That is 600 to 700 core-minutes for the sign-off run against the 200 aimed at (DR-19, open).
 `tools/bench_cost.py` writes each bench's core-minutes from a finished run's folders.

@@ -259,11 +259,18 @@ resets within 0.08 to 0.2 ns of clk's rise as FL falls, and fires 1.0 to 3.7 ns 
 0.40 to 1.37 ns after chrb crosses half the supply, at every corner of process, supply and
 temperature. The latch bench's own bus was 33.8 fF against the array's 30.7 fF (1 µA for 2 ns into a
 bus at 0.4 V, cells off, latch in reset, tt), and 3 fF less moved tt die 1's search by one code; its
-MIM is now 3.35 µm a side, 30.4 fF with the latch. The transient gave 29, ?, 28, 27, 32 and 30 against
-30, ?, 30, 26, 31 and 27 from the combined search on the re-sized bench: tt die 1, slow die 2 and fast
-die 1 met, slow die 1 and fast die 2 two and three codes off, tt die 2 stopped with 'timestep too small'
-mid-decision under KLU, which the transient no longer uses. The remaining difference moves from die to
+MIM is now 3.35 µm a side, 30.4 fF with the latch. The transient gave 29, 28, 28, 27, 32 and 30 (tt, slow, fast,
+dies 1 and 2) against 30, 27, 30, 26, 31 and 27 from the combined search on the re-sized bench: both
+tt dies, slow die 2 and fast die 1 met, slow die 1 and fast die 2 two and three codes off (tt die 2
+from a run at a 0.4 ns step, next note). The remaining difference moves from die to
 die in both directions, so it is not the bus capacitance; the test gates' own mismatch (their charge
 as they open differs between the buses, and the bench's gates are bench devices with draws of their
 own) and the replica level at the moment the latch fires are what the two decks still do not share.
 
+
+## The whole-circuit transient of tt die 2 stopped with 'timestep too small'
+With clk_dly's third form, the transient of tt die 2 stopped at 7.585 µs, 15 ns into the decision of
+an idle cycle (no pair selected) as the enrolment turned from code + 7 to code − 7, with KLU, without
+it and with `rshunt=1e12` alike: the same time to the last digit each time. At a 0.4 ns maximum step
+in place of 0.5 ns the same die ran past that point and on (hand run of the bench's own deck,
+2026-12-24), so the chip bench's transient steps at 0.4 ns at most.

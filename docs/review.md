@@ -12,7 +12,7 @@ The sign-off run named as "the sign-off run" is the one of the README's table of
 | DR-2 half-step residual | th adds half a step on p during the search only | trim bench prints `resid_mv` at 27 °C and 1.2 V for every die | shown on the drawn core: −0.52 to +0.52 mV against a 1.18 to 1.34 mV step (same run) |
 | DR-3 settling, slow and cold | stack at L = 0.18 µm; the bus now carries the larger input pair of DR-18 | settle bench: every pair of each die for 1 µs, largest drift printed | not yet run to its end with the drawn core: the clean-clone run of 2026-12-24 was stopped before it |
 | DR-4 bus leakage, fast and hot | hv flush devices; the test gates of DR-13 are lv and their off leakage is counted | bus leakage against the selected cell's current | open: the idle cells alone leak about 0.5 nA each at 85 °C through their two off devices, 1.3 to 1.7 % of the cell's DC current at 0.5 V |
-| DR-5 chip against combined benches | chip transient at the corner's own conditions, noiseless reference of the same die, one-step guard band, die signatures; the latch fires through clk_dly after the test gates and the selected cells are off, and the latch bench's bus matches the array's (30.4 against 30.7 fF) | chip bench prints `errors`, guard-band pairs, both signatures | open: after three attempts (docs/failures.md) tt die 1, slow die 2 and fast die 1 agree with the combined search, slow die 1 and fast die 2 trim two and three codes away, one error each, every answer agreeing (hand runs of 2026-12-24); equal signatures in both decks |
+| DR-5 chip against combined benches | chip transient at the corner's own conditions, noiseless reference of the same die, one-step guard band, die signatures; the latch fires through clk_dly after the test gates and the selected cells are off, and the latch bench's bus matches the array's (30.4 against 30.7 fF) | chip bench prints `errors`, guard-band pairs, both signatures | open: after three attempts (docs/failures.md) tt dies 1 and 2, slow die 2 and fast die 1 agree with the combined search within a code, slow die 1 and fast die 2 trim two and three codes away, one error each, every answer agreeing (hand runs of 2026-12-24); equal signatures in both decks |
 | DR-6 standby with the clock stopped | standby is the clock stopped high, latch tail off, hv line drivers | standby bench at the fast corner; the planted fault `tail_gate_on_dn` must fail it | shown: 30.2 nA at fast, 85 °C, 1.32 V with the drawn core (`signoff sim signoff/sawgrass.toml standby power --corner fast,tt`, 2026-12-24); the fault gave 88 µA (same bench on a patched copy) |
 | DR-7 step at each process | step 1.25 mV ± 5 % at the replica level at 27 °C and 1.2 V | trim bench prints `step_mv` and `span_mv` | see DR-16 |
 | DR-8 trim common mode | two replica cells on vrep | enrol bench prints `replica_mv` beside `pair_cm_mv` at 27 °C and 1.2 V | enrol prints both; not read out in this session's runs |
@@ -38,4 +38,4 @@ The sign-off run named as "the sign-off run" is the one of the README's table of
 | DR-16 step and span at the real level | input pair 2.4/1.5 µm, DAC units 0.15/0.19 µm, no integration MIM: the drawn wiring of p and q is the integration capacitance | trim bench prints `step_mv` and `span_mv` at the replica level | on the drawn core 1.31 to 1.34 mV (ss), 1.28 to 1.32 mV (tt), 1.18 to 1.23 mV (ff) on two dies (DR-1's run): mostly inside 1.25 mV ± 5 %, with one die at ss and one at ff just outside; open |
 | DR-17 flush before the decision | FL = NOR(clk, NOR(outp, outn)): the flush is released by the decision | flush bench prints `fl_margin_ns` (outputs split to FL rising) at every corner and hot at each supply | shown: FL rises 0.45 to 0.83 ns after the first output crosses half the supply, at tt, slow, fast and hot at each supply (flush runs of 2026-12-24); the array and settle decks hold the latch in reset for cost and release FL by a bench buffer |
 | DR-18 raw offset σ | input pair 3.6 µm² each, PMOS cross pair 3/0.6 µm, NMOS cross pair 1/0.3 µm | trim bench prints `vos_raw_mv` at the real level | open: 3.2 mV over eight dies in the hand-run sizing decks (not kept); on the drawn core −4.3 to +1.8 mV over two dies a corner, not yet eight |
-| DR-19 CI cost | longest rows first; decision transients at a 300 ps step (every decision as at 60 ps); KLU in the array, replica and settle decks (same reads to 1 µV); one test-mode cycle in the replica deck; the settle deck without stdcell buffers and ch_drv input stages; narrower bisection spans at the same resolution; the whole-circuit transient at reltol 1e-3 | each bench's core-minutes and the wall time of the clean-clone run, in the datasheet | open: about 600 core-minutes from this session's hand runs, against 200; an enrolment die is 10 to 13 minutes, three quarters of it the array deck at nine conditions, whose extracted core held in reset costs as much as the rest |
+| DR-19 CI cost | longest rows first; decision transients at a 300 ps step (every decision as at 60 ps); KLU in the array, replica and settle decks (same reads to 1 µV); one test-mode cycle in the replica deck; the settle deck without stdcell buffers and ch_drv input stages; narrower bisection spans at the same resolution; the whole-circuit transient at reltol 1e-3 | each bench's core-minutes and the wall time of the clean-clone run, in the datasheet | open: 600 to 700 core-minutes from this session's hand runs, against 200; an enrolment die is 10 to 13 minutes, three quarters of it the array deck at nine conditions, whose extracted core held in reset costs as much as the rest |
