@@ -24,8 +24,11 @@ ROUNDS = 13
 # regenerate, and one still open after 50 ns would be open in operation too
 SETTLE = "50n"
 STEP = "60p"
-# 300 ps gave every decision of the 20 and 60 ps runs (docs/failures.md, "A 300 ps decision step")
+# 300 ps gave every decision of the 20 and 60 ps runs (docs/failures.md, "A 60 ps decision step, then
+# 300 ps"); two decks of about 250 in a sign-off run stopped at it with 'timestep too small' on the
+# latch's dp node as it fired, so a deck that stops so is run again at 60 ps
 LONGEST = "300p"
+FALLBACK = "60p"
 # a run stops once one output passes 0.8 of the supply; the answer counts only when the
 # outputs then differ by more than UNDECIDED (0.86 V or more at 1.08 V when settled)
 DECIDED = 0.8
@@ -213,7 +216,16 @@ class Script:
 
 
 def run(name, supply, vcm, script):
-    found, text = spice.run(name, bench(supply, vcm) + script.text())
+    """One deck of decisions. A deck that stops with 'timestep too small' is run once more at FALLBACK,
+    the step whose decisions the 300 ps ones reproduced; a second failure fails the run."""
+    body = bench(supply, vcm) + script.text()
+    try:
+        found, text = spice.run(name, body)
+    except spice.SimulationFailed as failure:
+        if "timestep too small" not in str(failure).lower():
+            raise
+        print(f"{name}: 'timestep too small' at a {LONGEST} step; run again at {FALLBACK}")
+        found, text = spice.run(name + "_fine", body.replace(f"tran {STEP} {SETTLE} 0 {LONGEST}", f"tran {STEP} {SETTLE} 0 {FALLBACK}"))
     trials, searches = parse(text)
     return found, trials, searches
 

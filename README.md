@@ -53,12 +53,15 @@ This table is still the one of the first cut's sign-off run, from the schematic 
 then cmp_core is drawn and every row simulates its extraction, the latch is resized for a 1.25 mV step
 and a smaller raw offset at the array's real input level, the test gates and the flush are redesigned,
 the latch's clock comes through `clk_dly` (it fires after the test gates and the selected cells are
-off), the noise is a transient estimate and the logic goes through the kit's OpenROAD flow. No
-clean-clone run of these changes has ended yet, so no table is generated from them; the hand runs of
-each bench that this work made are named in `docs/datasheet.md` and `docs/failures.md`. What they
-show: the drawn core DRC clean and LVS matched; offset_trimmed within 0.94 mV over the 3 × 3 grid on
-four dies at ss and ff; settle 1.22 to 1.81 mV over eight slow dies; flush, power (5.76 µW) and
-standby (31.3 nA) met; the logic routed with 0 violations and positive slack at slow and fast. In the
+off), the noise is a transient estimate and the logic goes through the kit's OpenROAD flow. The
+clean-clone run of these changes (commit 9463b49, 2026-12-24, 91 minutes on 8 cores) ended SIGNOFF
+PASS on `signoff/cmp_core.toml` and SIGNOFF FAIL on `signoff/sawgrass.toml`, because two of its
+decision decks stopped with 'timestep too small' (one trim run, one enrolment die; such a deck is now
+run again at a finer step, tried on those two dies alone), so no table is generated from it. In that
+run function_tt was met on both dies; the 23 enrolment dies that ran had no flip, and 19.9, 19.2 and
+18.0 % masked on average at tt, slow and fast; the trimmed offset of the 215 trim runs that ran was
+at most 1.56 mV; settle was 1.22 to 1.81 mV over eight slow dies; flush, power, standby, route,
+setup and hold were met, and the planted faults were caught. In the
 whole circuit the trim code of some dies sits two or three codes from the combined benches' search
 (row function, `signoff/pending`); both tt dies are within one code (row function_tt). Nothing here is signed off.
 

@@ -110,18 +110,20 @@ some dies (`signoff/pending`, trim_mode_offset), which a read's offset carries t
 
 ## Bench run times
 
-Times of this session's hand runs of 2026-12-24 (`signoff sim`, the run folders named in
-docs/failures.md), with 8 to 13 runs sharing the 8 cores; a clean-clone run of these changes has not
-ended yet, so the wall time of the whole sign-off run is not recorded here.
+From the clean-clone run of commit 9463b49 (`bash .ci/run`, 2026-12-24, 91 minutes on 8 cores, both
+configurations side by side), written by `tools/bench_cost.py` into `docs/records/ci_cost.md`:
 
-| bench | runs in a sign-off | one run |
-|---|---|---|
-| chip | 6 (3 corners × 2 dies) | transient 21 to 33 min, reference 2 to 3 min |
-| enrol | 24 (3 corners × 8 dies) | 12.7 min: array deck at nine conditions 9.7, search 0.2, thresholds 1.7, noise 1 |
-| trim | 216, and 54 on the drawn core alone | 43 s of CPU on average (36 runs at slow and fast over the grid in 9.6 min on 4 slots) |
-| settle | 8 (slow) | 2.2 min |
-| flow | 1 | 2.5 min |
-| flush, power, standby | 3, 1, 1 | under a minute each |
+| bench | runs in a sign-off | core-minutes | longest run |
+|---|---|---|---|
+| chip | 6 (3 corners × 2 dies) | 186 | 33 min |
+| enrol | 24 (3 corners × 8 dies) | 302 | 16 min |
+| trim | 216 | 165 | 1.7 min |
+| trim on the drawn core alone (cmp_core configuration) | 54 | 71 | 2.5 min |
+| settle | 8 (slow) | 27 | 3.5 min |
+| flow | 1 | 3 | 3 min |
+| flush, power, standby | 3, 1, 1 | 4 | under a minute |
 
-That is 600 to 700 core-minutes for the sign-off run against the 200 aimed at (DR-19, open).
-`tools/bench_cost.py` writes each bench's core-minutes from a finished run's folders.
+About 760 core-minutes in all against the 200 aimed at (DR-19, open); the enrolment's array deck at
+nine conditions is three quarters of an enrolment die. That run ended SIGNOFF FAIL on two decision
+decks that stopped with 'timestep too small' (docs/failures.md); the fallback that answers it was
+tried on those dies' runs, not in a second whole run.

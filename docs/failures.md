@@ -274,3 +274,11 @@ an idle cycle (no pair selected) as the enrolment turned from code + 7 to code â
 it and with `rshunt=1e12` alike: the same time to the last digit each time. At a 0.4 ns maximum step
 in place of 0.5 ns the same die ran past that point and on (hand run of the bench's own deck,
 2026-12-24), so the chip bench's transient steps at 0.4 ns at most.
+
+## Two decision decks stopped with 'timestep too small' at the 300 ps step
+In the clean-clone run of 2026-12-24 (commit 9463b49, 91 minutes on 8 cores) the trim deck of slow
+die 7 at 27 Â°C, 1.2 V and the enrolment's threshold deck of slow die 1 stopped with 'timestep too
+small' on the latch's dp node, 2.6 to 2.8 ns into a decision, as the latch fired through clk_dly's
+fast lv edge; the other decks of that run, about 250, and every hand run before it, went through.
+Such a stop is chaotic in the step sequence, so `tb/latch.py` runs a deck that stops so once more at
+the 60 ps step, whose decisions the 300 ps step reproduced; a second stop still fails the run.
