@@ -282,3 +282,7 @@ small' on the latch's dp node, 2.6 to 2.8 ns into a decision, as the latch fired
 fast lv edge; the other decks of that run, about 250, and every hand run before it, went through.
 Such a stop is chaotic in the step sequence, so `tb/latch.py` runs a deck that stops so once more at
 the 60 ps step, whose decisions the 300 ps step reproduced; a second stop still fails the run.
+With it, both stopped decks of that run finished: the trim run of slow die 7 at 27 °C, 1.2 V gave
+0.44 mV, and the enrolment of slow die 1 gave code 30, no flip and 25 % masked (`signoff sim
+signoff/sawgrass.toml trim --corner slow --samples 7 --at vdd=1.2 --at temp=27` and `enrol --corner
+slow --samples 2`, 2026-12-24); the whole sign-off run was not repeated with it.
