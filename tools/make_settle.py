@@ -3,7 +3,8 @@ pairs = 32
 period = 1100
 start = 30
 edge = 0.15
-# ch_drv's input stage puts the line stage's input edge about 0.4 ns after its own (tb/die.py, CH_DELAY)
+# ch_drv's input stage puts the line stage's input edge about 0.4 ns after its own; with this delay the
+# array deck's V1 - V2 moved by 31 uV at most (hand runs, docs/failures.md, "device models")
 delay = 0.4
 import sys
 hold = int(sys.argv[1]) if len(sys.argv) > 1 else 1000
