@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/sawgrass.toml
 PYTHON ?= python3
 
-.PHONY: all netlist rtl die test signoff pytest clean record-settle
+.PHONY: all netlist rtl die test signoff pytest clean record-settle plots model-enrol
 
 all: netlist rtl layout
 
@@ -64,3 +64,25 @@ record-settle: all
 	mkdir -p docs/records
 	signoff sim $(CONFIG) settle --corner slow --out build/records/settle || true
 	$(PYTHON) tools/drift_table.py 'build/records/settle/spec/settle/*/run.log' > docs/records/settle_drift.md
+
+# the whole procedure on the model, 500 dies at each process corner; the record is committed
+model-enrol: all
+	mkdir -p docs/records
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) hd -D model_bench=model_enrol --corner $$corner --out build/records/model_enrol/$$corner -j 1 > build/records/model_enrol_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/model_enrol_record.py build/records/model_enrol > docs/records/model_enrol.md
+
+# the datasheet's PNG plots from a finished sign-off run's folders, matplotlib in a venv of its own;
+# PLOTS_FLAGS=--leave-out-failed draws a run with failed runs, naming each on its plot
+RUN ?= build/signoff
+RUN_NAME ?= sign-off run in $(RUN)
+PLOTS_FLAGS ?=
+
+plots: build/venv-plots/matplotlib.done
+	build/venv-plots/bin/python tools/plots.py $(RUN) docs/ --name "$(RUN_NAME)" $(PLOTS_FLAGS)
+
+build/venv-plots/matplotlib.done:
+	$(PYTHON) -m venv build/venv-plots
+	build/venv-plots/bin/pip install --quiet matplotlib
+	touch $@

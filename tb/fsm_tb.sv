@@ -2,7 +2,6 @@
 
 module fsm_tb;
 
-    localparam real STEP = 1.25e-3;
     localparam integer DIES = 16;
 
     logic        clk = 1'b0;
@@ -48,6 +47,7 @@ module fsm_tb;
     integer failures = 0;
     integer checks = 0;
     real    step_sign = 1.0;
+    string  params;
     integer die;
     integer code;
     integer ideal;
@@ -80,9 +80,10 @@ module fsm_tb;
         if (ch_en != 32'd0 || chr_en) line_faults = line_faults + 1;
     end
 
+    // the code whose threshold is nearest zero, from the model's own offset and step
     function automatic integer best_code(input real vos, input real sign);
         real exact;
-        exact = 31.5 - vos / (sign * STEP);
+        exact = 31.5 - vos / (sign * model.step);
         best_code = (exact < 0.0) ? 0 : (exact > 63.0) ? 63 : $rtoi(exact + 0.5);
     endfunction
 
@@ -132,6 +133,10 @@ module fsm_tb;
     initial begin
         if ($value$plusargs("step_sign=%f", step_sign)) ;
         $display("step_sign = %0.1f", step_sign);
+        if (!$value$plusargs("params=%s", params)) $fatal(1, "fsm_tb: no +params=");
+        model.load(params);
+        noisy.load(params);
+        $display("model step_mv %0.4f noise_uv %0.1f", model.step * 1e3, model.rms() * 1e6);
 
         #230;
         rst_n = 1'b1;
@@ -156,7 +161,7 @@ module fsm_tb;
         // offsets on a decision level, with noise an order above the normal
         model.new_die(3, step_sign);
         for (die = 0; die < 6; die = die + 1) begin
-            model.set_offset(step_sign * STEP * (die * 7 - 17 + 0.5));
+            model.set_offset(step_sign * model.step * (die * 7 - 17 + 0.5));
             noisy.new_die(3, step_sign);
             noisy.set_offset(model.vos);
             force model.resp = noisy.resp;

@@ -77,6 +77,14 @@ list.
 | `make die` | builds the netlists and the logic, then trims, enrols and reads dies 1 and 2 at the typical corner, one whole-circuit transient each (about 25 minutes, the two side by side); prints every 30 s how far each transient has gone, then each die's trim code, mask and response and its errors against the combined benches |
 | `make test` | builds everything from source (the cell netlist, the logic and the drawn core), runs the Python tests, runs `signoff run` on `signoff/cmp_core.toml` and `signoff/sawgrass.toml` together and prints `signoff/pending` |
 
+Records too long for CI are make targets whose output is committed with its generator:
+
+| command | what it writes |
+|---|---|
+| `make model-enrol` | `docs/records/model_enrol.md`: the whole procedure on the model at tt, slow and fast (block simulations at the nine supply and temperature points, then 500 model dies trimmed, enrolled and read), about 25 minutes on three cores |
+| `make record-settle` | `docs/records/settle_drift.md`: settling and drift of every pair of eight slow dies |
+| `make plots RUN=build/signoff` | the datasheet's plots in `docs/`, from a finished sign-off run's folders, with matplotlib in a venv of its own |
+
 The whole-circuit transient of die 1 at the typical corner (the run that `make die` makes) gave trim
 code 29 (the combined benches of the same die gave 30, within the one code that the chip row allows),
 the mask `00001111000000000110000000010010` (pairs 4 to 7, 17, 18, 27 and 30 masked, pair 0 first)
@@ -91,3 +99,6 @@ the bench now steps at 0.4 ns, which gave the same code).
 - `docs/cmp_core_layout.png`: the drawn core (`make layout`, picture by `layout/png.py`).
 - `docs/failures.md`: each design failure met, with its cause and fix.
 - `docs/records/`: records of longer sweeps, each with the make target and generator that wrote it.
+- `docs/*.png`: the datasheet's plots (`make plots`, `tools/plots.py`) and the drawn core.
+- `model/puf_model.sv`: the real-number model; its parameters come from block simulations at each
+  corner (`tb/model_params.py`), and the benches hd, agree and fsm_tb run it.

@@ -28,6 +28,31 @@ plus seven steps and minus seven steps; a pair whose answers differ is masked, a
 others is their reference. The host stores the mask and the trim code (read from `trim_code`), and
 restores the code after each reset with `trim_load`, since `rst_n` clears it.
 
+## Operating range and timing
+
+| quantity | range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | −25 to 85 °C |
+| process | ss, tt and ff of the kit's MOS corners (slow: ss, wcs passives; fast: ff, bcs) |
+| clock | 10 MHz, 50 ns high (evaluation), 50 ns low (decision and flush) |
+| trim and enrolment | 27 °C and 1.2 V, at the die's own process |
+
+A read takes two clock cycles of puf_ctrl and one evaluation of the array:
+
+| cycle | clk high (evaluation) | clk falling edge | clk low |
+|---|---|---|---|
+| 1 | `chal` is registered as `sel` on the falling edge before | | |
+| 2 | CH[k] = sel & clk rises, FL falls, V1 and V2 charge from the flushed level | the latch fires 1.0 to 3.7 ns later, through clk_dly, on floating buses | the SR latch holds `resp`; FL rises within 1 ns of the decision and flushes both buses |
+| 3 | `resp_q` is registered on the rising edge | | |
+
+The trim search runs in test mode: every cycle CHR evaluates instead of a CH line, both buses follow
+the replica through the test gates, and th adds half a step. Each of the six bits is read five times
+from the MSB (30 cycles, and one first cycle whose answer is dropped), and a bit stays when three of
+five answers are 1. Enrolment reads each pair twice, with `margin` at 01 (code + 7) and 10 (code − 7);
+the host masks a pair whose two answers differ. In standby the clock is stopped high and every
+challenge is low: the latch is in reset with its tail off, FL is low, and only leakage flows.
+
 ## Ports of sawgrass_top
 
 | port | direction | function |
@@ -100,13 +125,110 @@ latch's integration capacitance.
 
 ## Offset before and after trim
 
-Before trim the latch's threshold is its raw offset: 0.6 to 5.6 mV over the two dies at ss and ff in
-the trim run above (σ of 3.2 mV over eight dies in hand-run sizing decks at 27 °C and 1.2 V, on the
-schematic before drawing, not kept). After the search at 27 °C and 1.2 V the residual is within
-half a step, and over the 3 × 3 grid of supply and temperature the trimmed offset stayed within
-0.06 to 0.94 mV on those four dies (extracted core). The row offset_trimmed takes eight dies at
-every corner. In the whole circuit the trim code sits up to two steps from the combined search on
-some dies (`signoff/pending`, trim_mode_offset), which a read's offset carries too.
+![raw and trimmed offset](offset_trim.png)
+
+The plots of this section come from the clean-clone sign-off run of commit 9463b49 (`make plots`,
+`tools/plots.py`), in which cmp_core is simulated from its extraction in every row and the array,
+the drivers, the SR latch and clk_dly from their schematics. Die n is the same mismatch draw at tt,
+slow and fast. Two decks of that run stopped with 'timestep too small' (trim of slow die 7 at 27 °C
+and 1.2 V, the threshold deck of the enrolment of slow die 1) and are left out, named on the plots.
+
+Before trim the latch's threshold is its raw offset, the threshold at code 31.5 at the replica level
+of 27 °C and 1.2 V: +0.63 to +8.88 mV over 23 dies, mean +4.5 mV and σ 2.2 mV, positive on every die
+(the nominal die's offset is 3.6 mV at tt in the model's block simulation). After the search at
+27 °C and 1.2 V the offset read at the nine supply and temperature points lies between −1.56 and
++1.31 mV (σ 0.54 mV, 215 runs), within ±0.56 mV at 27 °C and 1.2 V; the largest, 1.56 mV, is slow
+die 5 at 1.32 V. The limit is ±4 mV. In the whole circuit the trim code sits up to two steps from
+the combined search on some dies (`signoff/pending`, trim_mode_offset), which a read's offset
+carries too.
+
+![threshold against trim code](threshold_code.png)
+
+The threshold at code 0 lies between −40.0 and −29.1 mV and at code 63 between +37.3 and +47.9 mV.
+Only codes 0 and 63, the raw point and the trimmed code were simulated; the lines join each die's
+end points and are not a linearity measurement. The step is 1.23 to 1.31 mV at tt, 1.24 to 1.29 mV
+at slow and 1.12 to 1.23 mV at fast (trim_step in `signoff/pending`), and the trimmed codes are 24
+to 31, below the middle code as the positive raw offset requires.
+
+![pair differences and the trim window](pair_window.png)
+
+V1 − V2 at the sampling edge of the 32 pairs of eight dies at 27 °C and 1.2 V has σ of 40.7, 40.6
+and 40.9 mV at tt, slow and fast, from −118 to +135 mV. The window of ±7 nominal steps (±8.75 mV)
+holds 19.5, 19.5 and 18.8 % of the pairs.
+
+![masked pairs and flips](flips_masked.png)
+
+The mean masked fraction is 19.9 % at tt, 19.2 % at slow (seven dies) and 18.0 % at fast, under the
+25 % limit and above the 15 % stretch; die 5 masks 28.1 % at every corner, and the limit applies to
+the mean of eight dies. No unmasked bit flipped on any of the 23 dies at any of the nine read
+conditions. A re-run of slow die 1 with the 60 ps fallback (docs/failures.md) gave code 30, no flip
+and 25 % masked, which puts the slow mean at 19.9 %.
+
+## The model
+
+`model/puf_model.sv` is a real-number SystemVerilog model of the macro at one process, supply and
+temperature. Its parameters are not fitted: `tb/model_params.py` simulates the blocks at that
+condition, in the run's own folder, and writes them into a file that the model's `load` task reads.
+
+Each cell device is diode-connected with its bulk at ground, so its source voltage at a current I is
+
+    Vs = S(Vg − e, ln I − ln factuo),   e = delvto + SW·(w − W) + SL·(l − L)
+
+where S is the simulated source voltage of the nominal device (gate 0.2 to 1.4 V in 10 mV, current
+1 pA to 10 µA in quarter decades, interpolated bilinearly), delvto, factuo, w and l are the device's
+drawn parameters (the four that the kit draws for sg13_lv_nmos), and SW and SL are the simulated
+equivalent gate shifts per metre of width and length. A cell on a line at VDD gives
+x = S(VDD − e1, u − ln f1) and V(u) = S(x − e2, u − ln f2) with u = ln I. Its bus starts from the
+flushed level and obeys
+
+    C(V)·dV/dt = I − Ileak(V)
+
+over the evaluation time T, integrated in u: dt = C(V)·dV / (I − Ileak(V)). C(V) and Ileak(V) are
+the simulated capacitance (AC at 1 MHz) and leakage of a bus with the array idle and cmp_core in
+reset, and T runs from the later of CH rising and FL falling to the sampling edge (a one-read
+transient of ch_drv, fl_drv and the array). The replica's two stacks charge vrep and both buses
+together. The comparator answers 1 when V1 − V2 + n > vos + STEP·(code − 31.5 − th/2): vos is the
+simulated threshold at code 31.5 with th on at the replica level of the condition, plus a drawn
+input-pair mismatch (√2 times the kit's sg13_lv_pmos delvto sigma over the pair's area, 1.64 mV),
+STEP is the signed step (thr63 − thr0)/63 from the same decks, so the model takes the sign of the
+trim from the circuit, and n is gaussian with the noise bench's transient estimate at that level.
+
+The model is valid within its tables, for a cell charging a flushed bus with its line at VDD. The
+cells are quasi-static (node x and the line's edge, both settled within a nanosecond of the 50 ns
+evaluation, are not modelled), the bus capacitance is taken at the common voltage of both buses, and
+the offset and step are those at the replica level, not at each pair's own common mode.
+
+| parameter at tt, 27 °C, 1.2 V | value |
+|---|---|
+| evaluation time T | 49.57 ns |
+| bus capacitance at 0.4 V | 30.1 fF |
+| width and length shift SW, SL | +0.114 mV/nm, −0.726 mV/nm (a longer device conducts more: the halo) |
+| threshold at code 31.5 (nominal die) | 3.63 mV |
+| step | 1.265 mV |
+| noise, latch and buses | 0.74 mV rms |
+| replica level | 415 mV |
+
+These come from `signoff sim signoff/sawgrass.toml hd --corner tt` (2026-12-24, schematic array and
+drivers, extracted cmp_core).
+
+### Agreement with the transistors
+
+The agree bench reads a die through the array deck at 27 °C and 1.2 V, prints the four parameters
+that ngspice drew for each of its 132 cell devices, and gives them to the model. Over the 32 pairs of
+each of the two tt dies the worst |dV(model) − dV(transistors)| / max(2 mV, 10 % of |dV|) is 0.65
+and 0.78 (row model_agree, at most 1), the worst error 1.55 and 1.88 mV. The model's common mode sits
+10.2 to 10.5 mV above the array's and its replica level 12.9 to 13.3 mV above, a shift that both
+buses share (`signoff sim signoff/sawgrass.toml agree --corner tt --samples 2`, 2026-12-24).
+
+### Uniqueness
+
+The hd bench draws 500 dies with the kit's statistics (seeds 1, 8, 15, ...), trims each by the search
+of trim_fsm and reads every pair once at the code. At tt the mean inter-die Hamming distance is
+49.99 % with a spread of 8.85 % between two dies, and every pair's fraction of ones lies between
+45.2 and 55.4 % over the 500 dies, within the 2.2 % sigma that 500 dies leave by chance, so no pair shows a bias of the structure.
+At slow (1.08 V, −25 °C) the distance is 49.99 % (pairs 44.6 to 55.0 % ones) and at fast (1.32 V,
+85 °C) 49.99 % (45.2 to 55.2 %). Row uniqueness asks for 45 to 55 % (`signoff sim
+signoff/sawgrass.toml hd --corner tt`, and `--corner slow`, `--corner fast`, 2026-12-24).
 
 ## Bench run times
 

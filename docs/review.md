@@ -8,7 +8,7 @@ The sign-off run named as "the sign-off run" is the one of the README's table of
 
 | entry | fix in the design | test or run | state |
 |---|---|---|---|
-| DR-1 trim sign | bit i puts its units on q when 1, so the threshold rises with the code | trim bench prints `thr0_mv` and `thr63_mv` at 27 °C and 1.2 V; the FSM testbench takes the sign as a parameter and fails on a reversed one | shown on the drawn core: thr0 −45 to −40 mV and thr63 +33 to +42 mV at ss, tt and ff (`signoff sim signoff/cmp_core.toml trim --corner tt,slow,fast --samples 2 --at vdd=1.2 --at temp=27`, 2026-12-24) |
+| DR-1 trim sign | bit i puts its units on q when 1, so the threshold rises with the code | trim bench prints `thr0_mv` and `thr63_mv` at 27 °C and 1.2 V; the model's step is (thr63 − thr0)/63 from its block simulations at the corner, so the FSM, hd and model-enrol benches take the sign from the circuit, and the FSM testbench fails on a reversed one | shown on the drawn core: thr0 −45 to −40 mV and thr63 +33 to +42 mV at ss, tt and ff (`signoff sim signoff/cmp_core.toml trim --corner tt,slow,fast --samples 2 --at vdd=1.2 --at temp=27`, 2026-12-24) |
 | DR-2 half-step residual | th adds half a step on p during the search only | trim bench prints `resid_mv` at 27 °C and 1.2 V for every die | shown on the drawn core: −0.52 to +0.52 mV against a 1.18 to 1.34 mV step (same run) |
 | DR-3 settling, slow and cold | stack at L = 0.18 µm; the bus now carries the larger input pair of DR-18 | settle bench: every pair of each die for 1 µs, largest drift printed | not yet run to its end with the drawn core: the clean-clone run of 2026-12-24 was stopped before it |
 | DR-4 bus leakage, fast and hot | hv flush devices; the test gates of DR-13 are lv and their off leakage is counted | bus leakage against the selected cell's current | open: the idle cells alone leak about 0.5 nA each at 85 °C through their two off devices, 1.3 to 1.7 % of the cell's DC current at 0.5 V |
