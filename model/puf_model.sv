@@ -14,7 +14,7 @@
 // Comparator: r = 1 when V1 - V2 + n > vos + STEP (code - 31.5 - th / 2), n gaussian with the
 // simulated rms noise, vos = threshold at code 31.5 plus the input pair's kit mismatch.
 //
-// Valid within the table (gate 0.2 to 1.4 V, 1 pA to 10 uA), for a cell charging a flushed bus with
+// Valid within the table (gate 0.2 to 1.4 V, 1 pA to 100 uA), for a cell charging a flushed bus with
 // its line at VDD: quasi-static cells (the x node and the line's edge are not modelled, both under a
 // nanosecond of a 50 ns evaluation), a bus capacitance taken at the common voltage of both buses, the
 // replica gates' resistance neglected. The comparator's offset and step are those at the replica

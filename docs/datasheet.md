@@ -175,7 +175,7 @@ Each cell device is diode-connected with its bulk at ground, so its source volta
     Vs = S(Vg − e, ln I − ln factuo),   e = delvto + SW·(w − W) + SL·(l − L)
 
 where S is the simulated source voltage of the nominal device (gate 0.2 to 1.4 V in 10 mV, current
-1 pA to 10 µA in quarter decades, interpolated bilinearly), delvto, factuo, w and l are the device's
+1 pA to 100 µA in quarter decades, interpolated bilinearly), delvto, factuo, w and l are the device's
 drawn parameters (the four that the kit draws for sg13_lv_nmos), and SW and SL are the simulated
 equivalent gate shifts per metre of width and length. A cell on a line at VDD gives
 x = S(VDD − e1, u − ln f1) and V(u) = S(x − e2, u − ln f2) with u = ln I. Its bus starts from the
@@ -219,6 +219,9 @@ each of the two tt dies the worst |dV(model) − dV(transistors)| / max(2 mV, 10
 and 0.78 (row model_agree, at most 1), the worst error 1.55 and 1.88 mV. The model's common mode sits
 10.2 to 10.5 mV above the array's and its replica level 12.9 to 13.3 mV above, a shift that both
 buses share (`signoff sim signoff/sawgrass.toml agree --corner tt --samples 2`, 2026-12-24).
+With the planted fault cell_bulk_on_source (M2's bulk on its source, a label slip in the cell) the
+array's pairs move away from the model's and the ratio is 1.18 and 1.39 on the same dies, so the row
+fails (`signoff run signoff/sawgrass.toml --only faults`, 2026-12-24).
 
 ### Uniqueness
 
@@ -229,6 +232,17 @@ of trim_fsm and reads every pair once at the code. At tt the mean inter-die Hamm
 At slow (1.08 V, −25 °C) the distance is 49.99 % (pairs 44.6 to 55.0 % ones) and at fast (1.32 V,
 85 °C) 49.99 % (45.2 to 55.2 %). Row uniqueness asks for 45 to 55 % (`signoff sim
 signoff/sawgrass.toml hd --corner tt`, and `--corner slow`, `--corner fast`, 2026-12-24).
+
+### The whole procedure on the model
+
+`make model-enrol` simulates the blocks at the nine supply and temperature points of each process,
+then draws 500 dies (seeds 1, 8, 15, ...), trims each by the 3-of-5 search and enrols it at code ± 7
+at 27 °C and 1.2 V, and reads every pair at the code at all nine points. No unmasked bit flipped on
+any of the 1500 dies. The masked fraction averages 17.2 % at tt, 17.4 % at slow and 15.8 % at fast,
+with 41, 42 and 29 dies of 500 above 25 % (at most 37.5 %); no die's code ± 7 leaves 0 to 63 (codes
+25 to 34). The model draws each die's raw offset from the input pair alone and keeps it over the
+grid, so the offset's drift over supply and temperature is the nominal die's (`signoff/pending`,
+model_offset). The record, with every die, is `docs/records/model_enrol.md` (2026-12-24).
 
 ## Bench run times
 
