@@ -166,3 +166,9 @@ def test_a_run_without_a_figure_is_no_failure_to_leave_out(tmp_path):
     (root / "fast_temp_27_vdd_1.2_sample_1" / "command.log").write_text(HOME_LOG.replace("vos_raw_mv = 1.1250\n", ""))
     with pytest.raises(plots.DataError, match="fast_temp_27_vdd_1.2_sample_1/command.log: no vos_raw_mv"):
         plots.load_trim(root, leave_out=True)
+
+
+def test_a_deck_run_again_at_the_finer_step_is_no_failure():
+    text = "trim: 'timestep too small' at a 300p step; run again at 60p\nvos_mv = 0.44\n"
+    assert plots.failure(text, "trim") is None
+    assert plots.failure(text + "trim: ngspice failed (timestep too small)\n", "trim") == "trim: ngspice failed (timestep too small)"

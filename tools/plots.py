@@ -77,9 +77,10 @@ def figures(text, names, where):
 
 
 def failure(text, bench):
-    """The bench's own failure line ('trim: ...'), or None."""
+    """The bench's own failure line ('trim: ...'), or None. A decision deck run again at the finer
+    step says so on a line of the same form; that run went on."""
     for line in text.splitlines():
-        if line.startswith(f"{bench}: "):
+        if line.startswith(f"{bench}: ") and "; run again at " not in line:
             return line.strip()
     return None
 

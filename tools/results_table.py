@@ -21,7 +21,8 @@ def main(argv):
     report = json.loads((run / "report.json").read_text())
     if not table.startswith("| Row |"):
         raise SystemExit(f"{run}/spec/table.md does not start with the table's header")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    # the commit of the tree that the run was made in, which may be a clean clone
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=run, capture_output=True, text=True).stdout.strip()
     stamp = (run / "report.json").stat().st_mtime
     when = subprocess.run(["date", "-u", "-d", f"@{stamp:.0f}", "+%Y-%m-%d %H:%M UTC"], capture_output=True, text=True).stdout.strip()
     source = (f"From `signoff run signoff/sawgrass.toml` at commit {commit or 'unknown'}, {when}: "

@@ -26,44 +26,38 @@ reads each pair at the trim code plus and minus seven steps for enrolment maskin
 ## Results
 
 <!-- results: written by tools/results_table.py from signoff's spec/table.md; do not edit by hand -->
-From `signoff run signoff/sawgrass.toml` at commit d74bc6a, 2026-12-24 00:04 UTC: verdict SIGNOFF FAIL.
+From `signoff run signoff/sawgrass.toml` at commit 472c544, 2026-12-24 23:11 UTC: verdict SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| \|comparator offset\| with the code trimmed at 27 C and 1.2 V at the sample's process, read at each supply and temperature | at most 4 | 4.7344 | mV | slow temp=85 vdd=1.32 sample 3 | 0.0469 | 4.7344 | missed on the schematic |
-| \|(V1-V2) at the sampling edge minus (V1-V2) after 1 us of evaluation\| | at most 2 | 1.1165 | mV | slow sample 7 | 0.7263 | 1.1165 | met on the schematic |
-| from the flush line crossing VDD/2 at the far end of the array until V1 and V2 are both below 10 mV | at most 5 | 0.5246 | ns | slow | 0.2597 | 0.5246 | met on the schematic |
-| analog supply power reading one pair every cycle at 10 MHz with 50 ns evaluation (1 pJ per bit) | at most 10 | 3.1504 | uW | tt | 3.1504 | 3.1504 | met on the schematic |
-| analog supply current with all challenges low and the clock stopped, taken from a transient | at most 100 | 25.819 | nA | fast | 25.819 | 25.819 | met on the schematic |
-| unmasked bits of a die that flip at any supply and temperature after enrolment at 27 C and 1.2 V; a mean of 0.25 over eight dies is 2 bits of 256 | at most 0.25 | 0.5 | bits per die | slow, mean of 8 samples | 0.125 | 0.5 | missed on the schematic |
-| pairs masked at enrolment (answers differ at the trim code plus and minus seven steps), mean over eight dies | at most 25 | 11.719 | % | fast, mean of 8 samples | 9.375 | 11.719 | met on the schematic |
-| stretch: masked fraction, mean over eight dies | at most 15 | 11.719 | % | fast, mean of 8 samples | 9.375 | 11.719 | met on the schematic (stretch) |
-| mean inter-die Hamming distance over 500 model dies, with the model's parameters from block simulations at this corner | at least 45, at most 55 |  | % |  |  |  | not measured |
 | one whole-circuit transient trims, enrols and reads a die; bits and trim code that differ from the combined benches of the same die | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| as function_tt, at every corner | at most 0 |  | bits |  |  |  | not measured |
-| worst over pairs of \|dV(model) - dV(transistors)\| / max(2 mV, 10% of \|dV(transistors)\|), same dies | at most 1 |  |  |  |  |  | not measured |
-| failed checks of the self-checking Icarus bench of the trim FSM around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| as function_tt, at every corner | at most 0 | 1 | bits | slow sample 1 | 0 | 1 | missed on the schematic |
+| unmasked bits of a die that flip at any supply and temperature after enrolment at 27 C and 1.2 V; a mean of 0.25 over eight dies is 2 bits of 256 | at most 0.25 | 0 | bits per die | tt, mean of 8 samples | 0 | 0 | met on the schematic |
+| pairs masked at enrolment (answers differ at the trim code plus and minus seven steps), mean over eight dies | at most 25 | 19.922 | % | tt, mean of 8 samples | 17.969 | 19.922 | met on the schematic |
+| stretch: masked fraction, mean over eight dies | at most 15 | 19.922 | % | tt, mean of 8 samples | 17.969 | 19.922 | missed on the schematic (stretch) |
+| \|(V1-V2) at the sampling edge minus (V1-V2) after 1 us of evaluation\| | at most 2 | 1.809 | mV | slow sample 1 | 1.2156 | 1.809 | met on the schematic |
+| \|comparator offset\| with the code trimmed at 27 C and 1.2 V at the sample's process, read at each supply and temperature | at most 4 | 1.5625 | mV | slow temp=-25 vdd=1.32 sample 5 | 0.0625 | 1.5625 | met on the schematic |
+| from the flush line crossing VDD/2 at the far end of the array until V1 and V2 are both below 10 mV | at most 5 | 0.6457 | ns | slow | 0.3776 | 0.6457 | met on the schematic |
+| analog supply power reading one pair every cycle at 10 MHz with 50 ns evaluation (1 pJ per bit) | at most 10 | 5.7646 | uW | tt | 5.7646 | 5.7646 | met on the schematic |
+| analog supply current with all challenges low and the clock stopped, taken from a transient | at most 100 | 31.282 | nA | fast | 31.282 | 31.282 | met on the schematic |
+| mean inter-die Hamming distance over 500 model dies, with the model's parameters from block simulations at this corner | at least 45, at most 55 | 49.988 | % | fast | 49.988 | 49.992 | met on the schematic |
+| worst over pairs of \|dV(model) - dV(transistors)\| / max(2 mV, 10% of \|dV(transistors)\|), same dies | at most 1 | 0.7771 |  | tt sample 2 | 0.6511 | 0.7771 | met on the schematic |
+| failed checks of the self-checking Icarus bench of the trim FSM around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | logic outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| routing and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 12.934 | ns | tt | 12.934 | 12.934 | met |
+| worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.0067 | ns | tt | 0.0067 | 0.0067 | met |
 <!-- end results -->
 
-This table is still the one of the first cut's sign-off run, from the schematic netlists. Since
-then cmp_core is drawn and every row simulates its extraction, the latch is resized for a 1.25 mV step
-and a smaller raw offset at the array's real input level, the test gates and the flush are redesigned,
-the latch's clock comes through `clk_dly` (it fires after the test gates and the selected cells are
-off), the noise is a transient estimate and the logic goes through the kit's OpenROAD flow. The
-clean-clone run of these changes (commit 9463b49, 2026-12-24, 91 minutes on 8 cores) ended SIGNOFF
-PASS on `signoff/cmp_core.toml` and SIGNOFF FAIL on `signoff/sawgrass.toml`, because two of its
-decision decks stopped with 'timestep too small' (one trim run, one enrolment die; such a deck is now
-run again at a finer step, tried on those two dies alone), so no table is generated from it. In that
-run function_tt was met on both dies; the 23 enrolment dies that ran had no flip, and 19.9, 19.2 and
-18.0 % masked on average at tt, slow and fast; the trimmed offset of the 215 trim runs that ran was
-at most 1.56 mV; settle was 1.22 to 1.81 mV over eight slow dies; flush, power, standby, route,
-setup and hold were met, and the planted faults were caught. In the
-whole circuit the trim code of some dies sits two or three codes from the combined benches' search
-(row function, `signoff/pending`); both tt dies are within one code (row function_tt). Nothing here is signed off.
+The table comes from the clean-clone run of commit 472c544 (`bash .ci/run` with an empty HOME,
+2026-12-24, 101 minutes on 8 cores): SIGNOFF OPEN on `signoff/sawgrass.toml` and SIGNOFF PASS on
+`signoff/cmp_core.toml`, whose drawn core is extracted and simulated in every row here too. Every
+row is met except function, where slow die 1 and fast die 2 trim two or three codes from the combined
+benches' search and one bit differs on each; it stays in `signoff/pending` after three recorded
+attempts (docs/failures.md). The stretch row on the masked fraction is missed, and the planted faults
+(cell_bulk_on_source, majority_two_of_five, tail_gate_on_dn, reset_on_wrong_node) were each caught.
+The "schematic" in the status column names the array and drivers; cmp_core is its extraction.
+Nothing here is signed off.
 
 ## Set-up and use
 

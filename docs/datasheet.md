@@ -127,26 +127,27 @@ latch's integration capacitance.
 
 ![raw and trimmed offset](offset_trim.png)
 
-The plots of this section come from the clean-clone sign-off run of commit 9463b49 (`make plots`,
-`tools/plots.py`), in which cmp_core is simulated from its extraction in every row and the array,
-the drivers, the SR latch and clk_dly from their schematics. Die n is the same mismatch draw at tt,
-slow and fast. Two decks of that run stopped with 'timestep too small' (trim of slow die 7 at 27 °C
-and 1.2 V, the threshold deck of the enrolment of slow die 1) and are left out, named on the plots.
+The plots of this section come from the clean-clone sign-off run of commit 472c544 (`bash .ci/run`,
+2026-12-24; `make plots`, `tools/plots.py`), in which cmp_core is simulated from its extraction in
+every row and the array, the drivers, the SR latch and clk_dly from their schematics. Die n is the
+same mismatch draw at tt, slow and fast, so each plot holds eight independent dies at three process
+corners. Every run of the trim and enrolment benches finished; the trim run of slow die 7 at 27 °C
+and 1.2 V did so on its 60 ps fallback.
 
 Before trim the latch's threshold is its raw offset, the threshold at code 31.5 at the replica level
-of 27 °C and 1.2 V: +0.63 to +8.88 mV over 23 dies, mean +4.5 mV and σ 2.2 mV, positive on every die
-(the nominal die's offset is 3.6 mV at tt in the model's block simulation). After the search at
-27 °C and 1.2 V the offset read at the nine supply and temperature points lies between −1.56 and
-+1.31 mV (σ 0.54 mV, 215 runs), within ±0.56 mV at 27 °C and 1.2 V; the largest, 1.56 mV, is slow
-die 5 at 1.32 V. The limit is ±4 mV. In the whole circuit the trim code sits up to two steps from
-the combined search on some dies (`signoff/pending`, trim_mode_offset), which a read's offset
-carries too.
+of 27 °C and 1.2 V: +0.63 to +8.88 mV over 24 dies, mean +4.5 mV and σ 2.2 mV (means of +4.4, +5.2
+and +3.8 mV at tt, slow and fast), positive on every die; the nominal die's offset is 3.6 mV at tt in
+the model's block simulation. After the search at 27 °C and 1.2 V the offset read at the nine supply
+and temperature points lies between −1.56 and +1.31 mV (σ 0.54 mV over 216 runs), within ±0.56 mV
+at 27 °C and 1.2 V; the largest, 1.56 mV, is slow die 5 at 1.32 V. The limit is ±4 mV. In the whole
+circuit the trim code sits up to two steps from the combined search on some dies (`signoff/pending`,
+trim_mode_offset), which a read's offset carries too.
 
 ![threshold against trim code](threshold_code.png)
 
 The threshold at code 0 lies between −40.0 and −29.1 mV and at code 63 between +37.3 and +47.9 mV.
 Only codes 0 and 63, the raw point and the trimmed code were simulated; the lines join each die's
-end points and are not a linearity measurement. The step is 1.23 to 1.31 mV at tt, 1.24 to 1.29 mV
+end points and are not a linearity measurement. The step is 1.23 to 1.31 mV at tt, 1.22 to 1.29 mV
 at slow and 1.12 to 1.23 mV at fast (trim_step in `signoff/pending`), and the trimmed codes are 24
 to 31, below the middle code as the positive raw offset requires.
 
@@ -158,11 +159,9 @@ holds 19.5, 19.5 and 18.8 % of the pairs.
 
 ![masked pairs and flips](flips_masked.png)
 
-The mean masked fraction is 19.9 % at tt, 19.2 % at slow (seven dies) and 18.0 % at fast, under the
-25 % limit and above the 15 % stretch; die 5 masks 28.1 % at every corner, and the limit applies to
-the mean of eight dies. No unmasked bit flipped on any of the 23 dies at any of the nine read
-conditions. A re-run of slow die 1 with the 60 ps fallback (docs/failures.md) gave code 30, no flip
-and 25 % masked, which puts the slow mean at 19.9 %.
+The mean masked fraction is 19.9 % at tt and at slow and 18.0 % at fast, under the 25 % limit and
+above the 15 % stretch; die 5 masks 28.1 % at every corner, and the limit applies to the mean of
+eight dies. No unmasked bit flipped on any of the 24 dies at any of the nine read conditions.
 
 ## The model
 
@@ -246,20 +245,22 @@ model_offset). The record, with every die, is `docs/records/model_enrol.md` (202
 
 ## Bench run times
 
-From the clean-clone run of commit 9463b49 (`bash .ci/run`, 2026-12-24, 91 minutes on 8 cores, both
-configurations side by side), written by `tools/bench_cost.py` into `docs/records/ci_cost.md`:
+From the clean-clone run of commit 472c544 (`bash .ci/run`, 2026-12-24, 101 minutes on 8 cores
+with both configurations side by side, while `make model-enrol` held three more cores for about 60
+of them), written by `tools/bench_cost.py` into `docs/records/ci_cost.md`:
 
 | bench | runs in a sign-off | core-minutes | longest run |
 |---|---|---|---|
-| chip | 6 (3 corners × 2 dies) | 186 | 33 min |
-| enrol | 24 (3 corners × 8 dies) | 302 | 16 min |
-| trim | 216 | 165 | 1.7 min |
-| trim on the drawn core alone (cmp_core configuration) | 54 | 71 | 2.5 min |
-| settle | 8 (slow) | 27 | 3.5 min |
-| flow | 1 | 3 | 3 min |
-| flush, power, standby | 3, 1, 1 | 4 | under a minute |
+| chip | 6 (3 corners × 2 dies) | 235 | 42 min |
+| enrol | 24 (3 corners × 8 dies) | 385 | 21 min |
+| trim | 216 | 122 | 2.6 min |
+| trim on the drawn core alone (cmp_core configuration) | 54 | 81 | 2.8 min |
+| settle | 8 (slow) | 24 | 3.8 min |
+| hd | 3 | 11 | 4.1 min |
+| agree | 2 | 2.5 | 1.3 min |
+| flow, fsm_tb | 1, 1 | 4 | 2.4 min |
+| flush, power, standby | 3, 1, 1 | 3 | under a minute |
 
-About 760 core-minutes in all against the 200 aimed at (DR-19, open); the enrolment's array deck at
-nine conditions is three quarters of an enrolment die. That run ended SIGNOFF FAIL on two decision
-decks that stopped with 'timestep too small' (docs/failures.md); the fallback that answers it was
-tried on those dies' runs, not in a second whole run.
+About 870 core-minutes in all on the shared machine (about 760 in the run of commit 9463b49 on an
+idle one), against the 200 aimed at (DR-19, open); the enrolment's array deck at nine conditions is
+three quarters of an enrolment die. `make model-enrol` takes about 40 minutes on three cores.
