@@ -1,6 +1,6 @@
 """hd bench: the block simulations at the corner give the model its parameters, then 500 model dies,
 each drawn with the kit's mismatch statistics at a fixed seed, trimmed by the search of trim_fsm and
-read once on every pair.
+read once on every pair, both at the run's own supply and temperature.
 
 hd_mean_pct is the mean Hamming distance over every two dies; the bias of a pair is its fraction of
 ones over the dies, so a bias of the structure shows.

@@ -225,7 +225,8 @@ fails (`signoff run signoff/sawgrass.toml --only faults`, 2026-12-24).
 ### Uniqueness
 
 The hd bench draws 500 dies with the kit's statistics (seeds 1, 8, 15, ...), trims each by the search
-of trim_fsm and reads every pair once at the code. At tt the mean inter-die Hamming distance is
+of trim_fsm and reads every pair once at the code, both at the corner's own supply and temperature
+(the record of `make model-enrol` below trims at 27 °C and 1.2 V as the procedure does). At tt the mean inter-die Hamming distance is
 49.99 % with a spread of 8.85 % between two dies, and every pair's fraction of ones lies between
 45.2 and 55.4 % over the 500 dies, within the 2.2 % sigma that 500 dies leave by chance, so no pair shows a bias of the structure.
 At slow (1.08 V, −25 °C) the distance is 49.99 % (pairs 44.6 to 55.0 % ones) and at fast (1.32 V,
