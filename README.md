@@ -26,7 +26,7 @@ reads each pair at the trim code plus and minus seven steps for enrolment maskin
 ## Results
 
 <!-- results: written by tools/results_table.py from signoff's spec/table.md; do not edit by hand -->
-From `signoff run signoff/sawgrass.toml` at commit 472c544, 2026-12-24 23:11 UTC: verdict SIGNOFF OPEN.
+From `signoff run signoff/sawgrass.toml` at commit 320cd4c, 2026-12-25 00:32 UTC: verdict SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,8 +49,8 @@ From `signoff run signoff/sawgrass.toml` at commit 472c544, 2026-12-24 23:11 UTC
 | worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.0067 | ns | tt | 0.0067 | 0.0067 | met |
 <!-- end results -->
 
-The table comes from the clean-clone run of commit 472c544 (`bash .ci/run` with an empty HOME,
-2026-12-24, 101 minutes on 8 cores): SIGNOFF OPEN on `signoff/sawgrass.toml` and SIGNOFF PASS on
+The table comes from the clean-clone run of commit 320cd4c (`bash .ci/run` with an empty HOME,
+2026-12-24, 78 minutes on 8 cores; the run of commit 472c544 gave the same figures): SIGNOFF OPEN on `signoff/sawgrass.toml` and SIGNOFF PASS on
 `signoff/cmp_core.toml`, whose drawn core is extracted and simulated in every row here too. Every
 row is met except function, where slow die 1 and fast die 2 trim two or three codes from the combined
 benches' search and one bit differs on each; it stays in `signoff/pending` after three recorded

@@ -246,22 +246,21 @@ model_offset). The record, with every die, is `docs/records/model_enrol.md` (202
 
 ## Bench run times
 
-From the clean-clone run of commit 472c544 (`bash .ci/run`, 2026-12-24, 101 minutes on 8 cores
-with both configurations side by side, while `make model-enrol` held three more cores for about 60
-of them), written by `tools/bench_cost.py` into `docs/records/ci_cost.md`:
+From the clean-clone run of commit 320cd4c (`bash .ci/run`, 2026-12-24, 78 minutes on 8 cores with
+both configurations side by side), written by `tools/bench_cost.py` into `docs/records/ci_cost.md`:
 
 | bench | runs in a sign-off | core-minutes | longest run |
 |---|---|---|---|
-| chip | 6 (3 corners × 2 dies) | 235 | 42 min |
-| enrol | 24 (3 corners × 8 dies) | 385 | 21 min |
-| trim | 216 | 122 | 2.6 min |
-| trim on the drawn core alone (cmp_core configuration) | 54 | 81 | 2.8 min |
-| settle | 8 (slow) | 24 | 3.8 min |
-| hd | 3 | 11 | 4.1 min |
-| agree | 2 | 2.5 | 1.3 min |
-| flow, fsm_tb | 1, 1 | 4 | 2.4 min |
-| flush, power, standby | 3, 1, 1 | 3 | under a minute |
+| chip | 6 (3 corners × 2 dies) | 145 | 27 min |
+| enrol | 24 (3 corners × 8 dies) | 267 | 14 min |
+| trim | 216 | 140 | 2.9 min |
+| trim on the drawn core alone (cmp_core configuration) | 54 | 51 | 1.8 min |
+| settle | 8 (slow) | 19 | 2.5 min |
+| hd | 3 | 12 | 4.6 min |
+| agree | 2 | 2.8 | 1.4 min |
+| flow, fsm_tb | 1, 1 | 4.6 | 2.7 min |
+| flush, power, standby | 3, 1, 1 | 3.8 | under a minute |
 
-About 870 core-minutes in all on the shared machine (about 760 in the run of commit 9463b49 on an
-idle one), against the 200 aimed at (DR-19, open); the enrolment's array deck at nine conditions is
-three quarters of an enrolment die. `make model-enrol` takes about 40 minutes on three cores.
+About 650 core-minutes in all, against the 200 aimed at (DR-19, open); the enrolment's array deck at
+nine conditions is three quarters of an enrolment die. `make model-enrol` takes about 40 minutes on
+three cores.
