@@ -1,47 +1,63 @@
-"""Trim bench: search at the die's replica level at 27 C and 1.2 V, then read the offset at the level that
-the array gives at the row's condition.
+"""Trim bench: the search at 27 C and 1.2 V, then the offset at that code read at the level that the array
+gives at the row's condition.
 
-Both levels come from one array deck of the same die (cmp_core and puf_array in the order of
-sawgrass_top) in test mode, where both buses sit at the replica's output. The raw offset, printed at
-27 C and 1.2 V, is the threshold at code 32 with th on, which is code 31.5.
+With the argument `path` the search runs the whole die in test mode (tb/search.py), so its code is the one
+the chip picks; without it, the drawn core's own configuration searches on cmp_core alone with its
+inputs at the die's replica level, as a trim of the core by itself would. The levels come from an array deck of the same die (cmp_core and puf_array in the order of sawgrass_top) in
+test mode, where both buses sit at the replica's output. The raw offset, printed at 27 C and 1.2 V, is
+the threshold at code 32 with th on, which is code 31.5.
 """
 
 import sys
 
 import die
 import latch
+import search
 import spice
 
 HOME = (1.2, 27.0)
 
 
-def main():
+def main(argv):
+    through_path = argv == ["path"]
+    if argv and not through_path:
+        raise SystemExit(f"trim: unknown arguments {argv}")
     run = spice.conditions()
     here = (run["vdd"], run["temp"])
     home = here == HOME
     conditions = [HOME] if home else [HOME, here]
     levels = die.replica_levels(conditions)
     trim_level, read_level = levels[0], levels[-1]
+    code, trials, path_signature = search.run(*HOME) if through_path else (None, [], None)
 
     script = latch.Script(HOME[0])
     script.condition(*HOME)
-    script.search("trim", trim_level)
+    if not through_path or home:
+        # through the path, the core's own search is printed beside the path's code at 27 C and 1.2 V
+        script.search("trim", trim_level)
     if home:
         # 9 rounds over 200 mV resolve 0.39 mV at each end, 6 uV of step once divided over 63 codes
         script.threshold("bottom", 0, trim_level, span=0.2, rounds=9)
         script.threshold("top", latch.CODES - 1, trim_level, span=0.2, rounds=9)
     script.condition(*here)
     # 7 rounds over 16 mV resolve 0.13 mV; a trimmed offset past 8 mV stops the run (no flip in the span)
-    script.threshold("trimmed", None, read_level, span=0.016, rounds=7)
+    script.threshold("trimmed", code, read_level, span=0.016, rounds=7)
     if home:
         # the raw offset at the replica level of 27 C and 1.2 V alone: at the other eight conditions
         # it cost a third of the bench's 216 runs
         script.threshold("raw", latch.CODES // 2, read_level, th=True, span=0.064, rounds=8)
 
-    found, trials, searches = latch.run("trim", HOME[0], trim_level, script)
-    code = latch.sar_code(searches.get("trim", []))
-    trimmed = latch.threshold(trials.get("trimmed", []))
+    found, decisions, searches = latch.run("trim", HOME[0], trim_level, script)
+    if not through_path:
+        code = latch.sar_code(searches.get("trim", []))
+    elif home:
+        print(f"code_core = {latch.sar_code(searches.get('trim', []))}")
+    trimmed = latch.threshold(decisions.get("trimmed", []))
     signature, = spice.need(found, "sig_cmp", where="trim")
+    if through_path and abs(signature - path_signature) > 1e-9:
+        raise search.SearchFailed(f"the search and the read drew different latches: {path_signature} / {signature}")
+    for bit, decision, level, apart in trials:
+        print(f"search bit {bit}: answer {int(decision > 0)}, buses at {level * 1e3:.2f} mV, v1 - v2 {apart * 1e3:.4f} mV")
 
     print(f"vos_mv = {abs(trimmed) * 1e3:.4f}")
     print(f"vos_signed_mv = {trimmed * 1e3:.4f}")
@@ -49,7 +65,7 @@ def main():
     print(f"level_trim_mv = {trim_level * 1e3:.2f}")
     print(f"level_read_mv = {read_level * 1e3:.2f}")
     if home:
-        bottom, top, raw = (latch.threshold(trials.get(name, [])) for name in ("bottom", "top", "raw"))
+        bottom, top, raw = (latch.threshold(decisions.get(name, [])) for name in ("bottom", "top", "raw"))
         print(f"vos_raw_mv = {raw * 1e3:.4f}")
         print(f"resid_mv = {trimmed * 1e3:.4f}")
         print(f"thr0_mv = {bottom * 1e3:.4f}")
@@ -62,7 +78,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (spice.SimulationFailed, latch.MeasureFailed, die.DieFailed) as failure:
+        sys.exit(main(sys.argv[1:]))
+    except (spice.SimulationFailed, latch.MeasureFailed, die.DieFailed, search.SearchFailed) as failure:
         print(f"trim: {failure}", file=sys.stderr)
         sys.exit(1)
