@@ -1,4 +1,4 @@
-.subckt puf_array ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr fl test v1 v2 vdd vss
+.subckt puf_array ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr tg fl test v1 v2 vdd vss
 
 * cell pairs, a on v1, b on v2
 xa0 ch0 v1 fl vss puf_cell
@@ -72,18 +72,22 @@ xr2 chr vrep fl vss puf_cell
 
 * test switches: cmos gates, conduct at 0.13-0.8 v at every corner (dr-13)
 * lv 0.3/0.13: <= 36 kohm where the level sits; minimum l leaks least (halo)
-* gated by chr, not test: they open as chr falls at the sampling edge, so the
-* buses float through the decision as in a read and the trim sees the latch's
-* kickback on them (tied together, the kick's mismatch never reached the trim)
-xs1n v1 chr vrep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xs1p v1 chrb vrep vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xs2n v2 chr vrep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xs2p v2 chrb vrep vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* complements of test and chr; hv: off under full vdd in standby
+* gated by tg (chr's driver input, test & clk), not test: they turn off at the
+* sampling edge, so the buses float through the decision as in a read and the
+* trim sees the latch's kickback on them (tied together, the kick's mismatch never
+* reached the trim). tg leads chr by ch_drv's two stages: the gates are off while
+* the replica still holds vrep. gated by chr itself, they turned off as vrep fell,
+* each bus following it through its own mismatched resistance, and the path moved
+* v1 - v2 by 1.4 mV before the latch fired (tt die 1), a code of the search
+xs1n v1 tg vrep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xs1p v1 tgb vrep vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xs2n v2 tg vrep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xs2p v2 tgb vrep vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+* complements of test and tg; hv: off under full vdd in standby
 xtp testb test vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 xtn testb test vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xcp chrb chr vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
-xcn chrb chr vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+xcp tgb tg vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+xcn tgb tg vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 * vrep held at ground while reading: kicked below it, the off gates leak 1-3 nA
 * a bus at ff/85 c; at 0, 0.38 nA. hv: no leakage in test mode
 xcl vrep testb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
@@ -130,4 +134,6 @@ xcwc29 ch29 vss cap_cmim w=1.15u l=1.15u
 xcwc30 ch30 vss cap_cmim w=1.15u l=1.15u
 xcwc31 ch31 vss cap_cmim w=1.15u l=1.15u
 xcwcr chr vss cap_cmim w=1.15u l=1.15u
+* tg: 25 um metal2 from chr's driver to the gates
+xcwtg tg vss cap_cmim w=1.15u l=1.15u
 .ends
