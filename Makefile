@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/sawgrass.toml
 PYTHON ?= python3
 
-.PHONY: all netlist rtl die test signoff pytest clean record-settle plots model-enrol
+.PHONY: all netlist rtl die test signoff pytest clean record-settle record-dac plots model-enrol
 
 all: netlist rtl layout
 
@@ -64,6 +64,13 @@ record-settle: all
 	mkdir -p docs/records
 	signoff sim $(CONFIG) settle --corner slow --out build/records/settle || true
 	$(PYTHON) tools/drift_table.py 'build/records/settle/spec/settle/*/run.log' > docs/records/settle_drift.md
+
+# every code of the drawn core at the replica level, two dies at tt, slow and fast; the table is committed
+record-dac: all
+	mkdir -p docs/records build/records
+	rm -rf build/records/dac
+	signoff sim signoff/cmp_core.toml dac --corner tt,slow,fast --samples 2 --out build/records/dac -j 2 > build/records/dac.log 2>&1 || (tail -20 build/records/dac.log; false)
+	$(PYTHON) tools/dac_table.py 'build/records/dac/spec/dac/*/command.log' > docs/records/dac_linearity.md
 
 # the whole procedure on the model, 500 dies at each process corner; the record is committed
 model-enrol: all

@@ -286,3 +286,17 @@ With it, both stopped decks of that run finished: the trim run of slow die 7 at 
 0.44 mV, and the enrolment of slow die 1 gave code 30, no flip and 25 % masked (`signoff sim
 signoff/sawgrass.toml trim --corner slow --samples 7 --at vdd=1.2 --at temp=27` and `enrol --corner
 slow --samples 2`, 2026-12-24); the whole sign-off run was not repeated with it.
+
+## The test gates moved V1 − V2 as they turned off
+The trim search through the die's own test path (`tb/search.py`: the whole die in test mode, chr_en
+from a kit and2 cell) gave tt dies 1 and 2 codes 29 and 28, where the core's own search at the
+replica level gave 30 and 27; the whole-circuit transient had given 29 and 28. A probe of die 1 at
+code 29 found V1 − V2 at +0.09 mV at the sampling edge, −1.15 mV as CHR crossed half the supply,
+−1.37 mV as chrb did and −2.0 mV as clkd did (hand run of the search deck, 2026-12-25). The gates took
+chr and chrb, so they turned off while the replica stopped and vrep fell, and each bus followed vrep
+through its own mismatched on-resistance. The gates now take tg, the input of chr's driver (test &
+clk), two hv stages ahead of CHR, so they are off while the replica still holds vrep; chr's inverter
+became tg's at the same place in the netlist, so no draw moved. V1 − V2 then stayed within 0.2 mV of
+its value at the sampling edge until the latch's tail began to turn on, on both dies, and the test
+path gave 30 and 28 against the core's 30 and 27 (`signoff sim signoff/sawgrass.toml trim --corner tt
+--samples 2 --at vdd=1.2 --at temp=27`, 2026-12-25).
