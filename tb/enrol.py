@@ -1,5 +1,6 @@
 """Enrol bench: trim and enrol one die at 27 C and 1.2 V, then read it over the supply and temperature grid.
 
+The trim is the search through the die's own test path (tb/search.py), the code the chip picks.
 Pair differences come from the array deck, thresholds from cmp_core at each pair's own common mode, and
 the noise is a seeded draw sized by tb/noise.py at each condition and the pairs' mean level there (latch
 and buses, an estimate: see that file).
@@ -14,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import die  # noqa: E402
 import latch  # noqa: E402
 import noise  # noqa: E402
+import search  # noqa: E402
 import spice  # noqa: E402
 
 GRID = [(vdd, temp) for vdd in (1.08, 1.2, 1.32) for temp in (-25, 27, 85)]
@@ -53,12 +55,8 @@ def main():
     reads, replicas, signature_cell = die.read_array(GRID, name="array")
     replica = replicas[ENROL]
 
-    script = latch.Script(1.2)
-    script.condition(1.2, 27)
-    script.search("trim", replica)
-    found, _, searches = latch.run("search", 1.2, replica, script)
-    code = latch.sar_code(searches.get("trim", []))
-    signature_cmp, = spice.need(found, "sig_cmp", where="search")
+    # the code that the chip's own test path gives, as the trim bench's
+    code, _, signature_cmp = search.run(1.2, 27)
 
     # code +- 7 matters at enrolment alone; the other conditions read at the code
     codes = sorted({max(0, min(latch.CODES - 1, code + shift)) for shift in (-die.MARGIN, 0, die.MARGIN)})
@@ -72,7 +70,9 @@ def main():
         modes[condition] = [statistics.fmean(cm for _, cm in reads[condition])]
         names[condition] = die.thresholds(script, f"g{condition}", codes if condition == ENROL else [code], modes[condition],
                                           centre=lambda each: (each - code) * NOMINAL_STEP, span=0.012, rounds=6)
-    _, trials, _ = latch.run("levels", 1.2, replica, script)
+    found, trials, _ = latch.run("levels", 1.2, replica, script)
+    if abs(spice.need(found, "sig_cmp", where="levels")[0] - signature_cmp) > 1e-9:
+        raise search.SearchFailed("the search and the thresholds drew different latches")
     levels = {condition: [{each: die.threshold_at(trials, names[condition], each, modes[condition], cm)
                            for each in (codes if condition == ENROL else [code])}
                           for _, cm in reads[condition]] for condition in range(len(GRID))}
@@ -99,6 +99,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationFailed, latch.MeasureFailed, die.DieFailed, noise.NoiseFailed) as failure:
+    except (spice.SimulationFailed, latch.MeasureFailed, die.DieFailed, noise.NoiseFailed, search.SearchFailed) as failure:
         print(f"enrol: {failure}", file=sys.stderr)
         sys.exit(1)
