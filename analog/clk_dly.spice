@@ -1,39 +1,81 @@
-.subckt clk_dly clk clkd vdd vss
+.subckt clk_dly clk clkd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr vdd vss
 
-* the latch's clock: it resets with clk but fires late, so that it decides on floating
-* buses in both modes (dr-13). clkd = clk or clk delayed by six stages: a selected
-* cell's ch and the test gates' chr fall through ch_drv's two hv stages, and chrb
-* through a third; six hv stages of the same kind, then the gate, follow them over
-* process, supply and temperature. the reset stays on clk's rise, while fl still
-* holds the buses, as without the delay. the delay is hv: off under full vdd in standby
+* the latch's clock, fired from the lines themselves (dr-21): clkd = clk or not(idle), where idle
+* rises only once clk is low, every ch line and chr have fallen and chrb has risen. it resets on
+* clk's rise, while fl holds the buses; the fire waits for the lines, whatever the logic's delay
 
-* delay: six hv inverters as ch_drv's input stage, 0.3/0.45; with four the latch
-* fired 0.08 ns after chrb crossed half the supply at fast (flush bench, test mode)
-xp1 n1 clk vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
-xn1 n1 clk vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xp2 n2 n1 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
-xn2 n2 n1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xp3 n3 n2 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
-xn3 n3 n2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xp4 n4 n3 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
-xn4 n4 n3 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xp5 n5 n4 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
-xn5 n5 n4 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xp6 n6 n5 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
-xn6 n6 n5 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+* chrb lives inside puf_array: a copy of its inverter on chr, loaded more than the real chrb,
+* so its output rises after chrb (same devices, same input edge); a second stage then releases the tap
+xrcp chrc chr vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+xrcn chrc chr vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+* chrb's own load, the two test gates' pmos gates
+xrd1 vdd chrc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xrd2 vdd chrc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xrlp chrl chrc vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+xrln chrl chrc vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
-* nor of clk and the delayed clk, then the output, lv: the reset follows clk's rise
+* idle: a clock-gated wide nor on the lines, one tap a line at its far end
+* pull-up lv 0.15/0.5 against one lv 0.15/0.13 tap: with a line still high the tap wins about 10
+* to 1, so idle stays under 0.15 v, far below the next stage's trip, at every corner; the taps turn
+* off only as a line falls below their threshold, under vdd/2
+xpu idle clk vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
+* holds idle low while clk is high: no floating node in standby
+xnh idle clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt0 idle ch0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt1 idle ch1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt2 idle ch2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt3 idle ch3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt4 idle ch4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt5 idle ch5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt6 idle ch6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt7 idle ch7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt8 idle ch8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt9 idle ch9 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt10 idle ch10 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt11 idle ch11 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt12 idle ch12 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt13 idle ch13 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt14 idle ch14 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt15 idle ch15 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt16 idle ch16 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt17 idle ch17 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt18 idle ch18 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt19 idle ch19 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt20 idle ch20 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt21 idle ch21 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt22 idle ch22 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt23 idle ch23 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt24 idle ch24 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt25 idle ch25 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt26 idle ch26 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt27 idle ch27 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt28 idle ch28 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt29 idle ch29 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt30 idle ch30 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xt31 idle ch31 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtr idle chrl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+
+* busy = not idle; hv: its nmos is off under full vdd in standby
+xbp busy idle vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+xbn busy idle vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+
+* nor of clk and busy, then the output, lv: the reset follows clk's rise
 * within about 0.15 ns, as fl falls; series pmos 0.6/0.13 each
 xpa s clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xpb nb n6 s vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xpb nb busy s vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xna nb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xnb nb n6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xnb nb busy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * output onto the latch's clock: tail 1/0.13, four reset devices 0.15/0.13, about
 * 3 ff of wiring; in standby (clk high) only its 0.5 um nmos is off: a few na at ff, 85 c
 xpo clkd nb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xno clkd nb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
-* wire load: clkd 30 um metal2 to the core (n1-n6, s, nb: 5 um of metal1 each, under 0.5 ff)
+* wire loads
+* idle: 110 um metal2 along the lines' far ends at 0.09 ff/um, as fl
+xcwi idle vss cap_cmim w=2.5u l=2.5u
+* clkd: 30 um metal2 to the core
 xcwd clkd vss cap_cmim w=1.15u l=1.15u
+* taps: each ch tap is a gate under idle's metal2 at the line's end, and chr's copy sits beside
+* puf_array's chrb inverter; like chrc, chrl, busy, s and nb, each under 0.5 ff
 .ends

@@ -1,6 +1,6 @@
 .subckt sawgrass_top clk ch_en0 ch_en1 ch_en2 ch_en3 ch_en4 ch_en5 ch_en6 ch_en7 ch_en8 ch_en9 ch_en10 ch_en11 ch_en12 ch_en13 ch_en14 ch_en15 ch_en16 ch_en17 ch_en18 ch_en19 ch_en20 ch_en21 ch_en22 ch_en23 ch_en24 ch_en25 ch_en26 ch_en27 ch_en28 ch_en29 ch_en30 ch_en31 chr_en test t0 t1 t2 t3 t4 t5 resp vdd vss
 
-* comparator, th on test; its clock delayed (clk_dly, last below)
+* comparator, th on test; its clock from clk_dly (last below)
 xcmp v1 v2 clkd t0 t1 t2 t3 t4 t5 test outp outn vdd vss cmp_core
 
 * array
@@ -48,7 +48,7 @@ xfl clk outp outn fl vdd vss fl_drv
 * response latch
 xsr outp outn resp respb vdd vss sr_latch
 
-* the latch's clock delay: placed last, after the architecture's fixed order, so every
-* deck that holds a prefix of this order draws the same die
-xdly clk clkd vdd vss clk_dly
+* the latch's clock, fired once the lines have fallen: placed last, after the architecture's
+* fixed order, so every deck that holds a prefix of this order draws the same die
+xdly clk clkd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr vdd vss clk_dly
 .ends
