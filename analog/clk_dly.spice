@@ -15,9 +15,10 @@ xrlp chrl chrc vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 xrln chrl chrc vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
 * idle: a clock-gated wide nor on the lines, one tap a line at its far end
-* pull-up lv 0.15/0.5 against one lv 0.15/0.13 tap: with a line still high the tap wins about 10
-* to 1, so idle stays under 0.15 v, far below the next stage's trip, at every corner; the taps turn
-* off only as a line falls below their threshold, under vdd/2
+* pull-up lv 0.15/0.5 against one lv 0.15/0.13 tap: with a line still high idle stays under 50 mv
+* (dc, tt ss ff fs sf, 1.08-1.32 v, -25-85 c), far below busy's trip. a falling line lets go near the
+* tap's threshold (0.45-0.69 of vdd, dc); idle's charge through the weak pull-up then puts the fire
+* 1 to 3 ns after the line's half-supply crossing
 xpu idle clk vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
 * holds idle low while clk is high: no floating node in standby
 xnh idle clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1

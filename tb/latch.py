@@ -121,9 +121,6 @@ def bench(supply, vcm, bus_kohm=40):
     lines = [spice.head(blocks),
              "xcore inp inn clkd t0 t1 t2 t3 t4 t5 th outp outn vdd vss cmp_core",
              "xsr outp outn resp respb vdd vss sr_latch",
-             "* the latch's clock through clk_dly, as in sawgrass_top: it fires once the lines it watches",
-             "* have fallen; the bus gates below, on clk, stand for the selected ch, the other lines are low",
-             "xdly clk clkd clk " + " ".join(["vss"] * 31) + " vss vdd vss clk_dly",
              "vvss vss 0 0",
              f"vsup vdd 0 dc {supply}",
              "* bus: cell output impedance, the array's side of the bus, and a gate that opens at the",
@@ -148,6 +145,10 @@ def bench(supply, vcm, bus_kohm=40):
              "xnc2 clk clkb vss vss sg13_lv_nmos w=1u l=0.13u"]
     for name in [f"t{bit}" for bit in range(BITS)] + ["th"]:
         lines += [f"v{name} {name}src 0 dc 0", f"xr{name} {name}src {name} vss rppd w=0.5u l=2u"]
+    # the latch's clock through clk_dly, as in sawgrass_top: it fires once the lines it watches have
+    # fallen; the bus gates above, on clk, stand for the selected ch, the other lines are low. Last, so
+    # the bench's own gates, resistors and capacitors keep their draws whatever clk_dly holds
+    lines.append("xdly clk clkd clk " + " ".join(["vss"] * 31) + " vss vdd vss clk_dly")
     return "\n".join(lines) + "\n"
 
 
