@@ -61,14 +61,15 @@ xbp busy idle vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 xbn busy idle vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
 * nor of clk and busy, then the output, lv: the reset follows clk's rise
-* within about 0.15 ns, as fl falls; series pmos 0.6/0.13 each
+* within 0.08 to 0.2 ns, as fl falls; series pmos 0.6/0.13 each
 xpa s clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xpb nb busy s vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xna nb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xnb nb busy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * output onto the latch's clock: tail 1/0.13, four reset devices 0.15/0.13, about
-* 3 ff of wiring; in standby (clk high) only its 0.5 um nmos is off: a few na at ff, 85 c
+* 3 ff of wiring; in standby (clk high) its 0.5 um nmos and xpu's 0.15 um are the only lv
+* devices off under full vdd: a few na at ff, 85 c
 xpo clkd nb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xno clkd nb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
