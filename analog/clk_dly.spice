@@ -1,18 +1,13 @@
-.subckt clk_dly clk clkd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr vdd vss
+.subckt clk_dly clk clkd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr tgb vdd vss
 
 * the latch's clock, fired from the lines themselves (dr-21): clkd = clk or not(idle), where idle
-* rises only once clk is low, every ch line and chr have fallen and chrb has risen. it resets on
-* clk's rise, while fl holds the buses; the fire waits for the lines, whatever the logic's delay
+* rises only once clk is low, every ch line and chr have fallen and the test gates' tgb has risen.
+* it resets on clk's rise, while fl holds the buses; the fire waits for the lines, whatever the
+* logic's delay
 
-* chrb lives inside puf_array: a copy of its inverter on chr, loaded more than the real chrb,
-* so its output rises after chrb (same devices, same input edge); a second stage then releases the tap
-xrcp chrc chr vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
-xrcn chrc chr vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-* chrb's own load, the two test gates' pmos gates
-xrd1 vdd chrc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xrd2 vdd chrc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xrlp chrl chrc vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
-xrln chrl chrc vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+* tgb, the test gates' pmos control, through an inverter of its own: its tap lets go once tgb is high
+xrlp tgbl tgb vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+xrln tgbl tgb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
 * idle: a clock-gated wide nor on the lines, one tap a line at its far end
 * pull-up lv 0.15/0.5 against one lv 0.15/0.13 tap: with a line still high idle stays under 50 mv
@@ -54,7 +49,8 @@ xt28 idle ch28 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xt29 idle ch29 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xt30 idle ch30 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xt31 idle ch31 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtr idle chrl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtr idle chr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtg idle tgbl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 
 * busy = not idle; hv: its nmos is off under full vdd in standby
 xbp busy idle vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
@@ -78,6 +74,6 @@ xno clkd nb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xcwi idle vss cap_cmim w=2.5u l=2.5u
 * clkd: 30 um metal2 to the core
 xcwd clkd vss cap_cmim w=1.15u l=1.15u
-* taps: each ch tap is a gate under idle's metal2 at the line's end, and chr's copy sits beside
-* puf_array's chrb inverter; like chrc, chrl, busy, s and nb, each under 0.5 ff
+* taps: each line's tap is a gate under idle's metal2 at the line's end, the tgb inverter sits
+* beside puf_array's test gates; like tgbl, busy, s and nb, each under 0.5 ff
 .ends

@@ -4,7 +4,7 @@
 xcmp v1 v2 clkd t0 t1 t2 t3 t4 t5 test outp outn vdd vss cmp_core
 
 * array
-xarray ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr chr_en fl test v1 v2 vdd vss puf_array
+xarray ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr chr_en tgb fl test v1 v2 vdd vss puf_array
 
 * challenge drivers
 xch0 ch_en0 ch0 vdd vss ch_drv
@@ -50,5 +50,5 @@ xsr outp outn resp respb vdd vss sr_latch
 
 * the latch's clock, fired once the lines have fallen: placed last, after the architecture's
 * fixed order, so every deck that holds a prefix of this order draws the same die
-xdly clk clkd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr vdd vss clk_dly
+xdly clk clkd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr tgb vdd vss clk_dly
 .ends

@@ -60,7 +60,7 @@ def array_deck(conditions, pairs=PAIRS):
     lines = [spice.head(["cmp_core", "puf_array", "ch_drv", "fl_drv"]),
              "* prefix of sawgrass_top",
              "xcmp v1 v2 clkl lo lo lo lo lo lo test outp outn vdd 0 cmp_core",
-             "xarray " + " ".join(f"ch{k}" for k in range(PAIRS)) + " chr chr_en fl test v1 v2 vdd 0 puf_array"]
+             "xarray " + " ".join(f"ch{k}" for k in range(PAIRS)) + " chr chr_en tgb fl test v1 v2 vdd 0 puf_array"]
     lines += [f"xch{k} en{k} ch{k} vdd 0 ch_drv" for k in range(PAIRS)]
     lines += ["xchr chr_en chr vdd 0 ch_drv", "xfl clk decided lo fl vdd 0 fl_drv",
               "* supplies", f".param vread={vdd}", "vdd vdd 0 {vread}", "vdig vdig 0 {vread}",

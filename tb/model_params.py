@@ -186,7 +186,7 @@ def array_head(supply, temp):
     return [spice.head(["cmp_core", "puf_array"], vdd=supply, temp=temp),
             "* cmp_core in reset (clock high) as the buses' load, the array idle, sources on the pins",
             "xcmp v1 v2 vdd 0 0 0 0 0 0 0 outp outn vdd 0 cmp_core",
-            "xarray " + " ".join(["0"] * die.PAIRS) + " chr chr test v1 v2 vdd 0 puf_array",
+            "xarray " + " ".join(["0"] * die.PAIRS) + " chr chr tgb test v1 v2 vdd 0 puf_array",
             f"vdd vdd 0 dc {supply}"]
 
 
@@ -236,7 +236,7 @@ def timing_deck(supply, temp):
     the array deck."""
     lines = [spice.head(["cmp_core", "puf_array", "ch_drv", "fl_drv"], vdd=supply, temp=temp),
              "xcmp v1 v2 vdig lo lo lo lo lo lo lo outp outn vdd 0 cmp_core",
-             "xarray ch0 " + " ".join(["lo"] * (die.PAIRS - 1)) + " lo lo fl lo v1 v2 vdd 0 puf_array",
+             "xarray ch0 " + " ".join(["lo"] * (die.PAIRS - 1)) + " lo lo tgb fl lo v1 v2 vdd 0 puf_array",
              "xch0 en0 ch0 vdd 0 ch_drv", "xfl clk vdig lo fl vdd 0 fl_drv",
              f"vdd vdd 0 dc {supply}", f"vdig vdig 0 dc {supply}",
              "xblo lo 0 vdig 0 sg13g2_buf_1", "xbclk clk sclk vdig 0 sg13g2_buf_1",

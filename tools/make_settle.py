@@ -21,7 +21,7 @@ out.append(".include $ROOT/analog/puf_array.spice")
 out.append("")
 out.append("* prefix of sawgrass_top (cmp_core, puf_array): the die's draws; fl_drv and the line stages follow")
 out.append("xcmp v1 v2 clkl lo lo lo lo lo hi lo outp outn vdd 0 cmp_core")
-out.append("xarray " + " ".join(f"ch{k}" for k in range(pairs)) + " chr lo fl lo v1 v2 vdd 0 puf_array")
+out.append("xarray " + " ".join(f"ch{k}" for k in range(pairs)) + " chr lo tgb fl lo v1 v2 vdd 0 puf_array")
 # a bench buffer holds the decision input high, so fl follows the flush clock
 out.append("xfl clkf hi lo fl vdd 0 fl_drv")
 out.append("")
