@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/sawgrass.toml
 PYTHON ?= python3
 
-.PHONY: all netlist rtl die test signoff pytest clean record-settle plots model-enrol
+.PHONY: all netlist rtl die test signoff pytest clean record-settle plots model-enrol record-chip
 
 all: netlist rtl layout
 
@@ -64,6 +64,24 @@ record-settle: all
 	mkdir -p docs/records
 	signoff sim $(CONFIG) settle --corner slow --out build/records/settle || true
 	$(PYTHON) tools/drift_table.py 'build/records/settle/spec/settle/*/run.log' > docs/records/settle_drift.md
+
+# the whole-circuit transient on eight dies of seeds of its own (CHIP_SEED_BASE + 1 to 8) at tt, slow and
+# fast, two transients at a time: about 25 minutes a die at tt, so about five hours in all; a die that
+# stops stays in the record as a stop. CHIP_DIES, CHIP_CORNERS and CHIP_OUT run a part of it
+CHIP_SEED_BASE ?= 100
+CHIP_DIES ?= 8
+CHIP_CORNERS ?= tt slow fast
+CHIP_OUT ?= build/records/chip
+
+record-chip: all
+	mkdir -p docs/records $(CHIP_OUT)
+	for corner in $(CHIP_CORNERS); do \
+	  rm -rf $(CHIP_OUT)/$$corner; \
+	  CHIP_SEED_BASE=$(CHIP_SEED_BASE) signoff sim $(CONFIG) chip --corner $$corner --samples $(CHIP_DIES) --out $(CHIP_OUT)/$$corner -j 2 > $(CHIP_OUT)/$$corner.log 2>&1; \
+	  tail -n 1 $(CHIP_OUT)/$$corner.log; \
+	done
+	$(PYTHON) tools/chip_record.py $(CHIP_OUT) --seed-base $(CHIP_SEED_BASE) > docs/records/chip_dies.md.new
+	mv docs/records/chip_dies.md.new docs/records/chip_dies.md
 
 # the whole procedure on the model, 500 dies at each process corner; the record is committed
 model-enrol: all

@@ -5,6 +5,7 @@ Icarus, at the corner's own supply and temperature. The reference is the array d
 the same seed at the same conditions, noiseless, with the transient's code.
 """
 
+import os
 import re
 import subprocess
 import sys
@@ -25,6 +26,9 @@ SHIFTS = {"plus": die.MARGIN, "minus": -die.MARGIN, "read": 0}
 HOST = re.compile(r"^\s*host\s+(.*?)\s*$", re.M)
 SIG_CELL = "@n.xtop." + die.CELL_SIGNATURE[len("@n."):]
 SOURCES = ["rtl/trim_fsm.sv", "rtl/puf_ctrl.sv", "tb/chip_host.sv"]
+# the logic's outputs a few ps after the clock edge that the analog blocks see (dr-20)
+DELAY = "5p"
+EDGE_NODES = ["xtop.clkd", "xtop.xarray.chrb"] + [f"xtop.ch{k}" for k in range(die.PAIRS)]
 
 
 class ChipFailed(ValueError):
@@ -134,32 +138,89 @@ def transient_deck(vdd, vvp):
              f".model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p"]
     digital = [f"d_ch_en{k}" for k in range(die.PAIRS)] + ["d_chr_en", "d_test"] + [f"d_t{bit}" for bit in range(6)]
     pins = [f"ch_en{k}" for k in range(die.PAIRS)] + ["chr_en", "test"] + [f"t{bit}" for bit in range(6)]
-    lines += ["alogic [ d_clk d_resp ] [ " + " ".join(digital) + " ] control",
-              "* steps under the delay keep every output on time",
+    digital = [f"d_sel{k}" for k in range(die.PAIRS)] + ["d_test"] + [f"d_t{bit}" for bit in range(6)]
+    bridged = [f"sel{k}_in" for k in range(die.PAIRS)] + ["test_in"] + [f"t{bit}_in" for bit in range(6)]
+    lines += ["* the logic's inputs as breakpoints: a step ends at each clock and resp event and the next is 0.1 ps,",
+              "* so d_cosim sends its outputs straight out; else it cut a step that had passed the event, ngspice",
+              "* rejected the cut step and went back behind an input the logic had taken (time reversal)",
+              "amark [ d_clk d_resp ] [ clk_seen resp_seen ] mark",
+              f".model mark dac_bridge out_low=0 out_high={vdd} t_rise=1p t_fall=1p",
+              "alogic [ d_clk d_resp ] [ " + " ".join(digital) + " ] control",
               # ngspice lowers the case of sim_args, so the host is named from the run folder
-              f'.model control d_cosim simulation="ivlng" delay=1n sim_args=["./{Path(vvp).name}"]',
-              "aout [ " + " ".join(digital) + " ] [ " + " ".join(pin + "_in" for pin in pins) + " ] edge",
+              f'.model control d_cosim simulation="ivlng" delay={DELAY} sim_args=["./{Path(vvp).name}"]',
+              "aout [ " + " ".join(digital) + " ] [ " + " ".join(bridged) + " ] edge",
               f".model edge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-              "* every logic output through a kit buffer"]
-    lines += [f"xb_{pin} {pin} {pin}_in vdd 0 sg13g2_buf_1" for pin in pins]
+              "* sel & clk and test & clk: kit and2 cells on the macro's clock net, as the flow builds them,",
+              "* each through the output buffer that the flow puts on a port"]
+    lines += [f"xa_ch_en{k} ch_en{k}_and sel{k}_in clk vdd 0 sg13g2_and2_1" for k in range(die.PAIRS)]
+    lines += ["xa_chr_en chr_en_and test_in clk vdd 0 sg13g2_and2_1"]
+    lines += [f"xb_ch_en{k} ch_en{k} ch_en{k}_and vdd 0 sg13g2_buf_1" for k in range(die.PAIRS)]
+    lines += ["xb_chr_en chr_en chr_en_and vdd 0 sg13g2_buf_1"]
+    lines += ["xb_test test test_in vdd 0 sg13g2_buf_1"]
+    lines += [f"xb_t{bit} t{bit} t{bit}_in vdd 0 sg13g2_buf_1" for bit in range(6)]
     stop = START + CYCLES * PERIOD
     # reltol 1e-3 gave the same code and all 96 answers as 1e-4 on tt die 1, in two thirds of the time
     # no KLU here: with it one of twelve transients stopped with 'timestep too small' mid-decision
     lines.append(".option reltol=1e-3")
-    control = ["set noaskquit", "save v(clk)",
+    control = ["set noaskquit", "save v(clk) " + " ".join(f"v({node})" for node in EDGE_NODES),
                f"let sig = {latch.signature('xtop.xcmp')} * 1000", "echo sig_cmp = $&sig",
                f"let sig = {SIG_CELL} * 1000", "echo sig_cell = $&sig",
                # 0.4 ns: at 0.5 ns tt die 2 stopped with 'timestep too small' 15 ns into an idle read's decision
                f"tran 0.1n {stop:.4e} 0 0.4n"]
+    control += edge_measures(vdd)
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+
+
+def edge_measures(vdd):
+    """Control lines that print the least time from a line's edge to the latch's fire over the whole transient.
+
+    Each rise of chrb through VDD/2 is paired with the first fall of clkd after a point 5 ns before it, so a
+    fire before the gate opens comes out negative; likewise each fall of every CH line at its cells. A figure
+    is printed only when at least one edge was found, and the count of edges beside it."""
+    lines = [f"let vh = {vdd / 2:.6g}", "let n = length(v(clk))", "let best = 1", "let edges = 0"]
+
+    def edge(node, kind):
+        # the count of crossings from the samples, then one meas a crossing and one for the fire after it
+        lines.extend([f"let up = v({node}) gt vh",
+                      f"let count = floor(mean(up[{'1,n-1' if kind == 'rise' else '0,n-2'}] gt "
+                      f"up[{'0,n-2' if kind == 'rise' else '1,n-1'}]) * (n - 1) + 0.5)",
+                      "let k = 0",
+                      "while k < count",
+                      "let k = k + 1",
+                      f"meas tran e_line when v({node})=$&vh {kind}=$&k",
+                      "let e_from = e_line - 5e-9",
+                      "meas tran e_fire when v(xtop.clkd)=$&vh fall=1 td=$&e_from",
+                      "let e_gap = e_fire - e_line",
+                      "if e_gap < best",
+                      "let best = e_gap",
+                      "end",
+                      "end",
+                      "let edges = edges + count"])
+
+    edge("xtop.xarray.chrb", "rise")
+    lines += ["if edges > 0", "let best = best * 1e9", "echo t_chrb_clkd_ns = $&best", "end",
+              "echo chrb_edges = $&edges", "let best = 1", "let edges = 0"]
+    for k in range(die.PAIRS):
+        edge(f"xtop.ch{k}", "fall")
+    lines += ["if edges > 0", "let best = best * 1e9", "echo t_ch_clkd_ns = $&best", "end", "echo ch_edges = $&edges"]
+    return lines
+
+
+# the logic ran behind or ahead of the analog time: its inputs or outputs are off by that much
+COSIM_SLIP = re.compile(r"time reversal|XSPICE time is behind vtime|output scheduled with impossible delay|"
+                        r"requested output in the past|simulated event is in the past|Event queue overflow", re.I)
 
 
 def transient(vdd):
     vvp = build_host(spice.folder())
     found, text = spice.run("chip", transient_deck(vdd, vvp), title="whole circuit with its logic", minutes=90)
+    slip = COSIM_SLIP.search(text)
+    if slip:
+        raise ChipFailed(f"co-simulation: '{slip.group(0)}' in chip.log")
     signature_cmp, signature_cell = spice.need(found, "sig_cmp", "sig_cell", where="chip")
     code, answers = parse_host(text)
-    return code, answers, signature_cmp, signature_cell
+    edges = spice.need(found, "t_chrb_clkd_ns", "t_ch_clkd_ns", "chrb_edges", "ch_edges", where="chip")
+    return code, answers, signature_cmp, signature_cell, edges
 
 
 def reference(vdd, temp, code):
@@ -187,6 +248,27 @@ def reference(vdd, temp, code):
     return [dv for dv, _ in pairs], levels, code_ref, signature_cmp, signature_cell
 
 
+def own_seed(seed):
+    """The seed of this run: signoff's sample number, plus CHIP_SEED_BASE when that is set.
+
+    With a base, the header is copied with that seed on its '.option seed=' line and every deck of the
+    run (the transient and the reference) reads the copy, so both draw the same die."""
+    base = os.environ.get("CHIP_SEED_BASE", "").strip()
+    if not base:
+        return seed
+    if not base.isdigit():
+        raise ChipFailed(f"CHIP_SEED_BASE is '{base}', not a whole number")
+    seed += int(base)
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    text, count = re.subn(r"(?m)^(\.option\s+seed=)\d+", lambda match: f"{match[1]}{seed}", header.read_text())
+    if count != 1:
+        raise ChipFailed(f"{header}: no single '.option seed=' line to replace")
+    copy = spice.folder() / f"header_seed{seed}.spice"
+    copy.write_text(text)
+    os.environ["SIGNOFF_HEADER"] = str(copy)
+    return seed
+
+
 def bits(values):
     return "".join("1" if value else "0" for value in values)
 
@@ -194,9 +276,17 @@ def bits(values):
 def main():
     run = spice.conditions()
     vdd, temp = run["vdd"], run["temp"]
+    print(f"seed = {own_seed(run['seed'])}", flush=True)
     began = time.monotonic()
-    code, answers, chip_cmp, chip_cell = transient(vdd)
-    print(f"transient_s = {time.monotonic() - began:.1f}")
+    try:
+        code, answers, chip_cmp, chip_cell, edges = transient(vdd)
+    finally:
+        print(f"transient_s = {time.monotonic() - began:.1f}", flush=True)
+    t_chrb, t_ch, chrb_edges, ch_edges = edges
+    print(f"t_chrb_clkd_ns = {t_chrb:.4f}")
+    print(f"t_ch_clkd_ns = {t_ch:.4f}")
+    print(f"chrb_edges = {chrb_edges:.0f}")
+    print(f"ch_edges = {ch_edges:.0f}")
     began = time.monotonic()
     differences, levels, code_ref, ref_cmp, ref_cell = reference(vdd, temp, code)
     print(f"reference_s = {time.monotonic() - began:.1f}")

@@ -98,11 +98,13 @@ module chip_host (
 
 endmodule
 
-// d_cosim on Icarus garbles ports wider than 32 bits; the first node of a list lands on the top bit
+// d_cosim on Icarus garbles ports wider than 32 bits; the first node of a list lands on the top bit.
+// the wrapper hands out the registered select and test: the deck forms sel & clk and test & clk with
+// kit and2 cells on the macro's clock, as the flow builds them, so the lines follow the clock pin
 module chip_cosim (
     input  logic [1:0]  pins_in,
-    output logic [31:0] ch_en_out,
-    output logic [7:0]  analog_out
+    output logic [31:0] sel_out,
+    output logic [6:0]  analog_out
 );
 
     logic        clk;
@@ -129,14 +131,13 @@ module chip_cosim (
     genvar k;
     generate
         for (k = 0; k < 32; k = k + 1) begin : lines
-            assign ch_en_out[31 - k] = ch_en[k];
+            assign sel_out[31 - k] = control.sel[k];
         end
         for (k = 0; k < 6; k = k + 1) begin : codes
             assign analog_out[5 - k] = t[k];
         end
     endgenerate
-    assign analog_out[7] = chr_en;
-    assign analog_out[6] = test;
+    assign analog_out[6] = control.test;
 
     chip_host host (
         .clk        (clk),

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -138,3 +139,70 @@ def test_host_log_parses():
 def test_host_log_missing_or_garbled_fails(text):
     with pytest.raises(chip.ChipFailed):
         chip.parse_host(text)
+
+
+def pulses(edges, rising):
+    """A 1.2 V pwl that crosses 0.6 V at each edge (rising or falling there), 20 ns wide."""
+    points = [(0, 0)]
+    for edge in edges:
+        up, down = (edge, edge + 20e-9) if rising else (edge - 20e-9, edge)
+        points += [(up - 50e-12, 0), (up + 50e-12, 1.2), (down - 50e-12, 1.2), (down + 50e-12, 0)]
+    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+def edge_deck(chrb_rises, ch_falls):
+    """Sources on the nodes that the edge measures read; clkd falls through 0.6 V at 10 and 110 ns."""
+    lines = ["* edges", ".subckt arr", f"vc chrb 0 {pulses(chrb_rises, True)}", ".ends",
+             ".subckt top", "xarray arr", "vk clkd 0 pulse(1.2 0 9.95n 0.1n 0.1n 40n 100n)"]
+    lines += [f"v{k} ch{k} 0 {pulses(ch_falls.get(k, []), False)}" for k in range(32)]
+    lines += [".ends", "xtop top", "vclk clk 0 pulse(0 1.2 0 0.1n 0.1n 40n 100n)", ".control",
+              "tran 10p 200n"] + chip.edge_measures(1.2) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_edges(tmp_path, chrb_rises, ch_falls):
+    deck = tmp_path / "edges.sp"
+    deck.write_text(edge_deck(chrb_rises, ch_falls))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return chip.spice.values(done.stdout)
+
+
+def test_edge_measures_give_the_least_time_with_its_sign(tmp_path):
+    # chrb rises 0.4 ns before the first fire and 0.3 ns after the second; ch7 falls 0.5 ns before the first
+    found = run_edges(tmp_path, [9.6e-9, 110.3e-9], {5: [109.2e-9], 7: [9.5e-9]})
+    assert found["t_chrb_clkd_ns"] == pytest.approx(-0.3, abs=0.02)
+    assert found["t_ch_clkd_ns"] == pytest.approx(0.5, abs=0.02)
+    assert (found["chrb_edges"], found["ch_edges"]) == (2, 2)
+
+
+def test_edge_measures_print_no_figure_without_an_edge(tmp_path):
+    found = run_edges(tmp_path, [], {})
+    assert "t_chrb_clkd_ns" not in found and "t_ch_clkd_ns" not in found
+    assert (found["chrb_edges"], found["ch_edges"]) == (0, 0)
+
+
+def test_seed_base_rewrites_the_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x mos_tt_mismatch\n.option seed=2 method=gear reltol=1e-4\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.delenv("CHIP_SEED_BASE", raising=False)
+    assert chip.own_seed(2) == 2
+    monkeypatch.setenv("CHIP_SEED_BASE", "100")
+    assert chip.own_seed(2) == 102
+    copy = Path(chip.os.environ["SIGNOFF_HEADER"])
+    assert copy != header and ".option seed=102 method=gear reltol=1e-4\n" in copy.read_text()
+    assert header.read_text().count("seed=2 ") == 1
+
+
+@pytest.mark.parametrize("base, text", [("1x", ".option seed=2\n"), ("-3", ".option seed=2\n"),
+                                        ("100", ".option method=gear\n"), ("100", ".option seed=1\n.option seed=2\n")])
+def test_seed_base_garbled_or_no_single_seed_line_fails(tmp_path, monkeypatch, base, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("CHIP_SEED_BASE", base)
+    with pytest.raises(chip.ChipFailed):
+        chip.own_seed(2)
