@@ -3,6 +3,11 @@
 The transient runs sawgrass_top with puf_ctrl and a bench-only host (tb/chip_host.sv) through d_cosim on
 Icarus, at the corner's own supply and temperature. The reference is the array deck and the latch deck of
 the same seed at the same conditions, noiseless, with the transient's code.
+
+The logic's outputs land 5 ps after its input events (d_cosim's delay), and sel & clk and test & clk are
+kit and2 cells on the macro's clock net, so the lines follow the clock pin as in silicon (DR-20); the deck
+prints the least time from chrb's rise and from the selected CH line's fall to the latch's fire. The seed
+is signoff's sample number, plus CHIP_SEED_BASE when that is set (dies of a seed of the bench's own).
 """
 
 import os
@@ -136,8 +141,6 @@ def transient_deck(vdd, vvp):
              "xbresp resp_d resp vdd 0 sg13g2_buf_1",
              "ain [ clk resp_d ] [ d_clk d_resp ] sense",
              f".model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p"]
-    digital = [f"d_ch_en{k}" for k in range(die.PAIRS)] + ["d_chr_en", "d_test"] + [f"d_t{bit}" for bit in range(6)]
-    pins = [f"ch_en{k}" for k in range(die.PAIRS)] + ["chr_en", "test"] + [f"t{bit}" for bit in range(6)]
     digital = [f"d_sel{k}" for k in range(die.PAIRS)] + ["d_test"] + [f"d_t{bit}" for bit in range(6)]
     bridged = [f"sel{k}_in" for k in range(die.PAIRS)] + ["test_in"] + [f"t{bit}_in" for bit in range(6)]
     lines += ["* the logic's inputs as breakpoints: a step ends at each clock and resp event and the next is 0.1 ps,",
@@ -175,12 +178,15 @@ def edge_measures(vdd):
     """Control lines that print the least time from a line's edge to the latch's fire over the whole transient.
 
     Each rise of chrb through VDD/2 is paired with the first fall of clkd after a point 5 ns before it, so a
-    fire before the gate opens comes out negative; likewise each fall of every CH line at its cells. A figure
-    is printed only when at least one edge was found, and the count of edges beside it."""
+    fire before the gate opens comes out negative; likewise each fall of every CH line at its cells. An
+    edge counts only where the line was on the other side of VDD/2 10 ns before it: a line dips back
+    through VDD/2 on its way up, and those crossings are not the line's fall. A figure is printed only
+    when at least one edge was found, with the count of edges beside it."""
     lines = [f"let vh = {vdd / 2:.6g}", "let n = length(v(clk))", "let best = 1", "let edges = 0"]
 
     def edge(node, kind):
-        # the count of crossings from the samples, then one meas a crossing and one for the fire after it
+        # crossings counted from the samples, then one meas a crossing, the level before it and the fire
+        before = "lt" if kind == "rise" else "gt"
         lines.extend([f"let up = v({node}) gt vh",
                       f"let count = floor(mean(up[{'1,n-1' if kind == 'rise' else '0,n-2'}] gt "
                       f"up[{'0,n-2' if kind == 'rise' else '1,n-1'}]) * (n - 1) + 0.5)",
@@ -188,14 +194,18 @@ def edge_measures(vdd):
                       "while k < count",
                       "let k = k + 1",
                       f"meas tran e_line when v({node})=$&vh {kind}=$&k",
+                      "let e_from = e_line - 10e-9",
+                      f"meas tran e_was find v({node}) at=$&e_from",
+                      f"if e_was {before} vh",
                       "let e_from = e_line - 5e-9",
                       "meas tran e_fire when v(xtop.clkd)=$&vh fall=1 td=$&e_from",
                       "let e_gap = e_fire - e_line",
+                      "let edges = edges + 1",
                       "if e_gap < best",
                       "let best = e_gap",
                       "end",
                       "end",
-                      "let edges = edges + count"])
+                      "end"])
 
     edge("xtop.xarray.chrb", "rise")
     lines += ["if edges > 0", "let best = best * 1e9", "echo t_chrb_clkd_ns = $&best", "end",

@@ -151,12 +151,15 @@ def pulses(edges, rising):
 
 
 def edge_deck(chrb_rises, ch_falls):
-    """Sources on the nodes that the edge measures read; clkd falls through 0.6 V at 10 and 110 ns."""
+    """Sources on the nodes that the edge measures read; clkd falls through 0.6 V at 10, 110 and 210 ns.
+
+    ch9 rises at 150 ns through a dip back below 0.6 V, which is not a fall of the line."""
     lines = ["* edges", ".subckt arr", f"vc chrb 0 {pulses(chrb_rises, True)}", ".ends",
              ".subckt top", "xarray arr", "vk clkd 0 pulse(1.2 0 9.95n 0.1n 0.1n 40n 100n)"]
-    lines += [f"v{k} ch{k} 0 {pulses(ch_falls.get(k, []), False)}" for k in range(32)]
+    lines += [f"v{k} ch{k} 0 {pulses(ch_falls.get(k, []), False)}" for k in range(32) if k != 9]
+    lines += ["v9 ch9 0 pwl(0 0 150n 0 150.1n 0.7 150.2n 0.5 150.3n 1.2)"]
     lines += [".ends", "xtop top", "vclk clk 0 pulse(0 1.2 0 0.1n 0.1n 40n 100n)", ".control",
-              "tran 10p 200n"] + chip.edge_measures(1.2) + [".endc", ".end"]
+              "tran 10p 300n"] + chip.edge_measures(1.2) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -164,13 +167,13 @@ def run_edges(tmp_path, chrb_rises, ch_falls):
     deck = tmp_path / "edges.sp"
     deck.write_text(edge_deck(chrb_rises, ch_falls))
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.returncode == 0 and not chip.spice.FATAL.search(done.stdout + done.stderr), done.stdout + done.stderr
     return chip.spice.values(done.stdout)
 
 
 def test_edge_measures_give_the_least_time_with_its_sign(tmp_path):
-    # chrb rises 0.4 ns before the first fire and 0.3 ns after the second; ch7 falls 0.5 ns before the first
-    found = run_edges(tmp_path, [9.6e-9, 110.3e-9], {5: [109.2e-9], 7: [9.5e-9]})
+    # chrb rises 0.4 ns before the second fire and 0.3 ns after the third; ch7 falls 0.5 ns before the second
+    found = run_edges(tmp_path, [109.6e-9, 210.3e-9], {5: [209.2e-9], 7: [109.5e-9]})
     assert found["t_chrb_clkd_ns"] == pytest.approx(-0.3, abs=0.02)
     assert found["t_ch_clkd_ns"] == pytest.approx(0.5, abs=0.02)
     assert (found["chrb_edges"], found["ch_edges"]) == (2, 2)

@@ -50,6 +50,10 @@ def report(folder):
             continue
         print(f"{log.parent.name}: code {values['code']} (combined benches {values['code_ref']}), "
               f"errors {values['errors']}, guard band {values['guard_band']}")
+        timing = dict(re.findall(r"(?m)^(t_chrb_clkd_ns|t_ch_clkd_ns) = (\S+)$", text))
+        if len(timing) == 2:
+            print(f"  least time to the latch's fire: from chrb {timing['t_chrb_clkd_ns']} ns, "
+                  f"from the selected CH line {timing['t_ch_clkd_ns']} ns")
         print(f"  mask     {words['mask']}")
         print(f"  response {words['response']}")
     return status
