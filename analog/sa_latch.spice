@@ -2,11 +2,12 @@
 * tail, off while clk is high
 XMT tail clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * input pair
-* 3.6 um2 each: 1.6 mV sigma for the pair; the narrow long gate keeps i/gm
-* high, and the trim step is i/gm times the dac unit over the node's capacitance,
-* which in the drawn core is mostly its wiring (about 20 fF on p and on q)
-XM1 p inp tail vdd sg13_lv_pmos w=2.4u l=1.5u ng=1 m=1
-XM2 q inn tail vdd sg13_lv_pmos w=2.4u l=1.5u ng=1 m=1
+* 3.6 um2 each: 1.6 mV sigma for the pair. w/l 6.4, four times that of 2.4/1.5,
+* so that p and q charge in time at the top of the input range (dr-22: fs and ff
+* at 85 c, 1.32 v, inputs at 0.65-0.8 v). the trim step is i/gm times the dac unit
+* over the node's capacitance, mostly its wiring in the drawn core (about 20 fF)
+XM1 p inp tail vdd sg13_lv_pmos w=4.8u l=0.75u ng=1 m=1
+XM2 q inn tail vdd sg13_lv_pmos w=4.8u l=0.75u ng=1 m=1
 * pmos cross pair on p, q
 * at 0.6/0.13 this pair set half the raw offset variance
 XM3 dn dp p vdd sg13_lv_pmos w=3u l=0.6u ng=1 m=1

@@ -4,7 +4,7 @@
 # writes build/layout/cmp_core.mag (with its pcells) and cmp_core.gds
 
 # sizes in um; a split device is drawn as parallel units of w/2
-set in_w 2.4  ; set in_l 1.5    ;# XM1 XM2: cross-quad, 2 units each
+set in_w 4.8  ; set in_l 0.75   ;# XM1 XM2: cross-quad, 2 units each
 set tl_w 1.0  ; set tl_l 0.13   ;# XMT: 2 units
 set xp_w 3.0  ; set xp_l 0.6    ;# XM3 XM4: 2 units each
 set xn_w 1.0  ; set xn_l 0.3    ;# XM5 XM6: 2 units each
@@ -14,7 +14,7 @@ set b2n_w 0.3 ; set b2p_w 0.6   ;# XB3 XB7, XB4 XB8
 set b_l 0.13
 set mim [expr {[info exists env(LAYOUT_MIM)] ? $env(LAYOUT_MIM) : 0}]   ;# XCP XCQ drawn (1) or not (0)
 set mim_w 1.95                  ;# XCP XCQ, square
-set du_w 0.15 ; set du_l 0.18   ;# dac units XQ XR XTH, fingers of shared strips
+set du_w 0.15 ; set du_l 0.21   ;# dac units XQ XR XTH, fingers of shared strips
 set dn_w 0.15 ; set dp_w 0.15; set dd_l 0.13   ;# dac bit drivers XN* XP*
 
 set TP 0.5   ;# track pitch
@@ -261,6 +261,13 @@ set yg [expr {$ph+0.27}]      ;# gate contacts above it
 set TPd 0.45
 set RP [expr {ceil(($yg+0.6+4*$TPd+0.55+$sb+0.08)*20)/20.0}]
 proc xs {sgn i} {expr {$sgn*($::x0+$i*$::fp)}}
+# a dac gate of exactly du_l centred on x within half a grid step; mirrored about x = 0
+proc gate {layer x y1 y2} {
+    set a [expr {round((abs($x)-$::du_l/2)*200.0+1e-6)/200.0}]
+    set b [expr {$a+$::du_l}]
+    if {$x < 0} {set t $a; set a [expr {-$b}]; set b [expr {-$t}]}
+    rect $layer $a $y1 $b $y2
+}
 # diffusion, contacts and their metal1 down to ys; fingers from yp1 to yp2, gate contacts at ypc if given
 proc strip {sgn yc ys yp1 yp2 {ypc {}}} {
     global nf fp hw ph du_l
@@ -273,9 +280,9 @@ proc strip {sgn yc ys yp1 yp2 {ypc {}}} {
     }
     for {set i 0} {$i < $nf} {incr i} {
         set x [xs $sgn $i]
-        rect poly [expr {$x-$du_l/2}] $yp1 [expr {$x+$du_l/2}] $yp2
+        gate poly $x $yp1 $yp2
         if {$ypc ne ""} {rect poly [expr {$x-0.15}] [expr {$ypc-0.15}] [expr {$x+0.15}] [expr {$ypc+0.15}]}
-        rect nmos [expr {$x-$du_l/2}] [expr {$yc-$hw}] [expr {$x+$du_l/2}] [expr {$yc+$hw}]
+        gate nmos $x [expr {$yc-$hw}] [expr {$yc+$hw}]
     }
     for {set i 0} {$i <= $nf} {incr i} {via ndiffc [xs $sgn [expr {$i-0.5}]] $yc 0.08}
     if {$ypc ne ""} {for {set i 0} {$i < $nf} {incr i} {via polycont [xs $sgn $i] $ypc 0.08}}
@@ -349,7 +356,7 @@ set ytop [drow $yd1 1]
 set yp [expr {$YS(0)-0.6}]
 set yq [expr {$yd0+$yd1-$yp}]
 foreach x [list $xdi $xdo] {
-    foreach sgn {-1 1} {rect poly [expr {$sgn*$x-$du_l/2}] [expr {$yd0-$ph-0.25}] [expr {$sgn*$x+$du_l/2}] [expr {$yd1+$ph+0.25}]}
+    foreach sgn {-1 1} {gate poly [expr {$sgn*$x}] [expr {$yd0-$ph-0.25}] [expr {$yd1+$ph+0.25}]}
 }
 # collectors: left slots, the right ones the mirror nets; up past the q bar as down past the p bar
 set slots {1.1 thp 1.55 b0q 2.0 b1n 2.45 b1q 4.5 b2n 6.5 b2q 6.95 b3n 7.4 b3q 7.85 b4n 8.3 b4q 8.75 b5n 9.2 b5q}

@@ -4,8 +4,8 @@ The threshold is the V1 - V2 at which the decision flips. Each decision is one s
 reset state (clock high, then one falling edge); a bisection in ngspice's own control language finds
 the flip, so one process measures many codes, common modes and conditions on one mismatch draw.
 Each transient stops once either output passes DECIDED of the supply (a settled, regenerated answer),
-so a decision costs its own settling time, not the whole SETTLE window; one that has not decided by
-SETTLE still runs to the end and fails the run.
+so a decision costs its own settling time, not the whole window; one whose output has not passed that
+level within WINDOW of clkd's fall fails the run.
 """
 
 import os
@@ -20,9 +20,15 @@ BITS = 6
 CODES = 2 ** BITS
 SPAN = 0.12
 ROUNDS = 13
-# the clock's low phase: a trial a few uV from the threshold takes 20 ns or more to
-# regenerate, and one still open after 50 ns would be open in operation too
-SETTLE = "50n"
+# the decision window, from clkd's fall (half the supply) to an output passing DECIDED: the 50 ns low
+# phase less clk_dly's delay (clkd falls 1.0 to 3.7 ns after clk, 4 ns allowed), FL's own rise after
+# the decision (0.48 to 0.96 ns, 1 ns allowed) and the flush (the flush row's 5 ns), so FL has risen
+# and the buses are flushed before the next rising edge. A trial a few uV from the threshold
+# regenerates for 20 ns or more; one still open at the window's end would be open in operation too
+WINDOW = 40e-9
+# clkd falls before LEAD in every bench (clk falls at 0.45 ns, clk_dly takes under 4 ns); each
+# transient runs to LEAD + WINDOW, and a clkd that falls later than LEAD fails the decision
+LEAD = 10e-9
 STEP = "60p"
 # 300 ps gave every decision of the 20 and 60 ps runs (docs/failures.md, "A 60 ps decision step, then
 # 300 ps"); two decks of about 250 in a sign-off run stopped at it with 'timestep too small' on the
@@ -47,7 +53,8 @@ def signature(instance="xcore"):
     numbered by the extraction, so the device is found by its gate on inp."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST") else ""
     body = re.search(r"(?ims)^\s*\.subckt\s+cmp_core\b(.*?)^\s*\.ends", netlist)
-    if not body:
+    # the schematic (signoff's --schematic) holds cmp_core as its two blocks
+    if not body or re.search(r"(?im)^\s*xlatch\s.*\bsa_latch\s*$", body.group(1)):
         return f"@n.{instance}.xlatch.xm1.nsg13_lv_pmos[delvto]"
     for line in body.group(1).splitlines():
         words = line.split()
@@ -106,7 +113,7 @@ def parse(text):
         except ValueError:
             raise MeasureFailed(f"garbled line: {kind} {name} {first} {second}") from None
         if abs(second) < UNDECIDED:
-            raise MeasureFailed(f"{kind} {name}: the latch had not decided by {SETTLE} ({second} V)")
+            raise MeasureFailed(f"{kind} {name}: the latch had not decided within the window from clkd's fall ({second} V)")
         if kind == "trial":
             trials.setdefault(name, []).append((first, second > 0))
         else:
@@ -153,16 +160,17 @@ def bench(supply, vcm, bus_kohm=40):
 class Script:
     """The control section: conditions, searches and bisections, in order."""
 
-    def __init__(self, supply):
+    def __init__(self, supply, window=WINDOW):
         self.supply = supply
+        self.window = window
         self.lines = ["set noaskquit"] + self.stops(supply) + [f"let sig = {signature()} * 1000",
                                                               "echo sig_cmp = $&sig"]
 
     @staticmethod
     def stops(supply):
-        """Saved outputs and the breakpoints that end a transient once the latch has decided."""
+        """Saved outputs and clock, and the breakpoints that end a transient once the latch has decided."""
         level = DECIDED * supply
-        return ["save v(outp) v(outn)", f"stop when v(outp) > {level:.4f}", f"stop when v(outn) > {level:.4f}"]
+        return ["save v(outp) v(outn) v(clkd)", f"stop when v(outp) > {level:.4f}", f"stop when v(outn) > {level:.4f}"]
 
     def condition(self, supply, temp):
         if supply != self.supply:
@@ -184,10 +192,19 @@ class Script:
         self.lines += [f"let vp = {vcm} + {difference} / 2", f"let vn = {vcm} - {difference} / 2",
                        "alter vinp dc = $&vp", "alter vinn dc = $&vn"]
 
-    def decide(self):
-        self.lines += [f"tran {STEP} {SETTLE} 0 {LONGEST}", "let last = length(time) - 1",
+    def transient(self):
+        """One decision's transient; afterwards tclkd is clkd's fall and decision the outputs' difference at
+        the end, set to 0 (undecided) unless an output passed DECIDED within the window from clkd's fall."""
+        self.lines += [f"tran {STEP} {LEAD + self.window:.4e} 0 {LONGEST}", "let last = length(time) - 1",
+                       f"meas tran tclkd when v(clkd)={self.supply / 2:.4f} fall=1",
                        "let decision = v(outp)[last] - v(outn)[last]",
-                       "set verdict = $&decision", "destroy all", "let decision = $verdict"]
+                       f"if v(outp)[last] < {DECIDED * self.supply:.4f} and v(outn)[last] < {DECIDED * self.supply:.4f}",
+                       "let decision = 0", "end",
+                       f"if time[last] - tclkd > {self.window:.4e} or tclkd > {LEAD:.4e}", "let decision = 0", "end"]
+
+    def decide(self):
+        self.transient()
+        self.lines += ["set verdict = $&decision", "destroy all", "let decision = $verdict"]
 
     def threshold(self, name, code, vcm, th=False, centre=0.0, span=SPAN, rounds=ROUNDS):
         self.code(code, th)
@@ -216,8 +233,15 @@ class Script:
 
 
 def run(name, supply, vcm, script):
-    """One deck of decisions. A deck that stops with 'timestep too small' is run once more at FALLBACK,
-    the step whose decisions the 300 ps ones reproduced; a second failure fails the run."""
+    """One deck of decisions: (values, trials, searches)."""
+    found, text = run_text(name, supply, vcm, script)
+    trials, searches = parse(text)
+    return found, trials, searches
+
+
+def run_text(name, supply, vcm, script):
+    """One deck of decisions: (values, log text). A deck that stops with 'timestep too small' is run once
+    more at FALLBACK, the step whose decisions the 300 ps ones reproduced; a second failure fails the run."""
     body = bench(supply, vcm) + script.text()
     try:
         found, text = spice.run(name, body)
@@ -225,9 +249,8 @@ def run(name, supply, vcm, script):
         if "timestep too small" not in str(failure).lower():
             raise
         print(f"{name}: 'timestep too small' at a {LONGEST} step; run again at {FALLBACK}")
-        found, text = spice.run(name + "_fine", body.replace(f"tran {STEP} {SETTLE} 0 {LONGEST}", f"tran {STEP} {SETTLE} 0 {FALLBACK}"))
-    trials, searches = parse(text)
-    return found, trials, searches
+        found, text = spice.run(name + "_fine", re.sub(rf"(?m)^(tran {STEP} \S+ 0) {LONGEST}$", rf"\1 {FALLBACK}", body))
+    return found, text
 
 
 def main(argv):

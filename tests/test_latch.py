@@ -113,3 +113,41 @@ def test_script_stops_each_run_at_the_decision_and_rearms_on_a_new_supply():
     assert "save v(outp) v(outn)" in after
     assert "stop when v(outp) > 0.8640" in after and "stop when v(outn) > 0.8640" in after
     assert "0.9600" not in after
+
+
+def test_decision_window_counts_from_clkd_and_fails_a_late_answer():
+    script = latch.Script(1.2)
+    script.decide()
+    text = script.text()
+    assert "save v(outp) v(outn) v(clkd)" in text
+    assert f"tran {latch.STEP} {latch.LEAD + latch.WINDOW:.4e} 0 {latch.LONGEST}" in text
+    assert "meas tran tclkd when v(clkd)=0.6000 fall=1" in text
+    # past the window, or with clkd later than LEAD, the answer is undecided, and parse fails it
+    assert f"if time[last] - tclkd > {latch.WINDOW:.4e} or tclkd > {latch.LEAD:.4e}\nlet decision = 0" in text
+    assert latch.WINDOW <= 50e-9 - 5e-9 - 1e-9
+
+
+def test_decision_window_of_a_measuring_bench():
+    script = latch.Script(1.32, window=200e-9)
+    script.decide()
+    text = script.text()
+    assert f"tran {latch.STEP} {latch.LEAD + 200e-9:.4e} 0 {latch.LONGEST}" in text
+    assert "if time[last] - tclkd > 2.0000e-07" in text
+
+
+def test_the_fallback_step_replaces_every_transient_step(monkeypatch):
+    bodies = []
+
+    def run(name, body):
+        bodies.append(body)
+        if len(bodies) == 1:
+            raise latch.spice.SimulationFailed("ngspice failed (timestep too small)")
+        return {}, ""
+
+    monkeypatch.setattr(latch, "bench", lambda supply, vcm: "")
+    monkeypatch.setattr(latch.spice, "run", run)
+    script = latch.Script(1.2)
+    script.decide()
+    script.decide()
+    latch.run_text("t", 1.2, 0.4, script)
+    assert bodies[1].count(f" 0 {latch.FALLBACK}\n") == 2 and f" 0 {latch.LONGEST}\n" not in bodies[1]
