@@ -21,12 +21,13 @@ CODES = 2 ** BITS
 SPAN = 0.12
 ROUNDS = 13
 # the decision window, from clkd's fall (half the supply) to an output passing DECIDED: the 50 ns low
-# phase less clk_dly's delay (clkd falls 1.0 to 3.7 ns after clk, 4 ns allowed), FL's own rise after
-# the decision (0.48 to 0.96 ns, 1 ns allowed) and the flush (the flush row's 5 ns), so FL has risen
-# and the buses are flushed before the next rising edge. A trial a few uV from the threshold
-# regenerates for 20 ns or more; one still open at the window's end would be open in operation too
-WINDOW = 40e-9
-# clkd falls before LEAD in every bench (clk falls at 0.45 ns, clk_dly takes under 4 ns); each
+# phase less clk_dly's delay (clkd falls once the lines have, up to 6.1 ns after the clock pin with the
+# logic 1 ns late in the line-fire deck, 7 ns allowed), FL's own rise after the decision (0.48 to
+# 0.96 ns, 1 ns allowed) and the flush (the flush row's 5 ns), so FL has risen and the buses are
+# flushed before the next rising edge. A trial a few uV from the threshold regenerates for 20 ns or
+# more; one still open at the window's end would be open in operation too
+WINDOW = 37e-9
+# clkd falls before LEAD in every bench (clk falls at 0.45 ns, clk_dly takes under 7 ns); each
 # transient runs to LEAD + WINDOW, and a clkd that falls later than LEAD fails the decision
 LEAD = 10e-9
 STEP = "60p"

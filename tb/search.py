@@ -22,8 +22,6 @@ PAIRS = 32
 START = 2e-9
 HIGH = 50e-9
 EDGE = 150e-12
-# the decision must be in by then: the low phase less FL's delay and the flush
-WINDOW = 40e-9
 TRIAL = re.compile(r"^\s*path\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
@@ -63,8 +61,8 @@ def control(supply, name="trim"):
     """Six trials from the top bit; each prints its code, its answer and the buses at the sampling edge."""
     level = latch.DECIDED * supply
     fall = START + HIGH
-    end = fall + EDGE + WINDOW
-    lines = ["set noaskquit", "save v(xtop.outp) v(xtop.outn) v(xtop.v1) v(xtop.v2) v(clk)",
+    end = fall + latch.LEAD + latch.WINDOW
+    lines = ["set noaskquit", "save v(xtop.outp) v(xtop.outn) v(xtop.v1) v(xtop.v2) v(clk) v(xtop.clkd)",
              f"let sig = {latch.signature('xtop.xcmp')} * 1000", "echo sig_cmp = $&sig"]
     # the latch answers from its operating point before the read: a stop counts after the falling edge
     lines += [f"stop when v(xtop.outp) > {level:.4f} when time > {fall + EDGE:.4e}",
@@ -78,11 +76,12 @@ def control(supply, name="trim"):
                   "let last = length(time) - 1",
                   "let decision = v(xtop.outp)[last] - v(xtop.outn)[last]",
                   "let finish = time[last]",
+                  f"meas tran fire when v(xtop.clkd)={supply / 2:.4g} fall=1 td={fall:.4e}",
                   f"meas tran edge when v(clk)={SAMPLE * supply:.4g} fall=1",
                   "meas tran bus1 find v(xtop.v1) at=edge", "meas tran bus2 find v(xtop.v2) at=edge",
                   "let middle = (bus1 + bus2) / 2", "let apart = bus1 - bus2",
                   f"echo path {bit} $&decision $&middle $&apart",
-                  f"if finish > {end - 0.5e-9:.4e}", f"echo undecided {name} {bit}", "end",
+                  f"if finish - fire > {latch.WINDOW:.4e}", f"echo undecided {name} {bit}", "end",
                   "if decision > 0", f"let kept{bit} = 1", "end",
                   "destroy all"]
     return ".control\n" + "\n".join(lines) + "\n.endc\n"
