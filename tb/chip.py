@@ -162,13 +162,14 @@ def transient_deck(vdd, vvp):
     lines += ["xb_test test test_in vdd 0 sg13g2_buf_1"]
     lines += [f"xb_t{bit} t{bit} t{bit}_in vdd 0 sg13g2_buf_1" for bit in range(6)]
     stop = START + CYCLES * PERIOD
-    # reltol 1e-3 gave the same code and all 96 answers as 1e-4 on tt die 1, in two thirds of the time
+    # reltol is the header's 1e-4: at 1e-3 the error control let the step sit at the maximum step through
+    # the latch's decision (median 500 ps at a 0.5 ns cap, an output buffer's whole edge in one step), so
+    # the cap alone decided whether a decision went through ('timestep too small' on tt die 2 at 0.5 ns)
     # no KLU here: with it one of twelve transients stopped with 'timestep too small' mid-decision
-    lines.append(".option reltol=1e-3")
     control = ["set noaskquit", "save v(clk) " + " ".join(f"v({node})" for node in EDGE_NODES),
                f"let sig = {latch.signature('xtop.xcmp')} * 1000", "echo sig_cmp = $&sig",
                f"let sig = {SIG_CELL} * 1000", "echo sig_cell = $&sig",
-               # 0.4 ns: at 0.5 ns tt die 2 stopped with 'timestep too small' 15 ns into an idle read's decision
+               # at 1e-4 the error control sets the step through a decision (median 96 ps); the cap stays 0.4 ns
                f"tran 0.1n {stop:.4e} 0 0.4n"]
     control += edge_measures(vdd)
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
