@@ -58,3 +58,10 @@ def test_garbled_logs_fail(tmp_path):
 def test_a_folder_without_command_log_fails(tmp_path):
     (tmp_path / "tt" / "spec" / "chip" / "tt_sample_1").mkdir(parents=True)
     assert run(tmp_path).returncode == 1
+
+
+def test_a_stop_without_a_named_node_says_so(tmp_path):
+    die(tmp_path, "tt", 1, "seed = 2\ntransient_s = 480.0\nchip: /x/chip.sp: ngspice failed (timestep too small); see chip.log\n",
+        "doAnalyses: TRAN:  Timestep too small; time = 7.58548e-06, timestep = 6.25e-22: cause unrecorded.\n")
+    row = [line for line in run(tmp_path).stdout.splitlines() if line.startswith("| tt |")][0]
+    assert row.endswith("| 8.0 | ngspice failed (timestep too small); stopped at 7.5855 us; no node named |")
