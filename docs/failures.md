@@ -300,3 +300,47 @@ became tg's at the same place in the netlist, so no draw moved. V1 − V2 then s
 its value at the sampling edge until the latch's tail began to turn on, on both dies, and the test
 path gave 30 and 28 against the core's 30 and 27 (`signoff sim signoff/sawgrass.toml trim --corner tt
 --samples 2 --at vdd=1.2 --at temp=27`, 2026-12-25).
+
+## The latch fired on a fixed delay that raced the logic
+clk_dly fired the latch six hv inverter stages after clk's fall, while the lines it had to wait for
+came from the logic through and2 cells and ch_drv. With a kit and2_1 forming the lines the latch
+fired only 0.34 ns (ff, −25 °C, 1.32 V) to 1.2 ns after the test gates' control, and a buffer or
+0.35 ns of routing would have made the chip trim on buses still tied to vrep. clk_dly now watches
+the lines themselves: a clock-gated wide NOR (a weak lv PMOS pull-up gated by clk, one 0.15/0.13 µm
+tap at the far end of each CH line, on CHR and on the test gates' tgb through an inverter, an NMOS
+that holds the node low while clk is high), and clkd = clk OR NOT idle. The line-fire deck
+(`tb/linefire.sp`, row line_fire) gives 0.97 to 3.26 ns from the last line to the fire at tt, slow
+and fast at −25, 27 and 85 °C, with the logic on time and 1 ns late (`signoff sim
+signoff/sawgrass.toml linefire --corner tt,slow,fast --at temp=-25,27,85`, 2026-12-25). The taps let
+go when a falling line is still at 0.45 to 0.69 of the supply (DC sweep of clk_dly alone), not below
+half of it; the margin is the idle node's charge through the weak pull-up, 1.2 to 2.5 ns.
+
+## The flush bench started from an operating point found by the transient fallback
+With the clock high at the operating point FL was low and both buses floated on leakage alone, so at
+slow ngspice found the point only through its transient fallback, which can leave the latch
+metastable. The generated flush, power and standby decks now hold the clock high through the first
+high phase with `.ic v(xtop.fl)={vdd}`, and every corner converges by gmin stepping.
+
+## The latch bench's trim moved with clk_dly's device count
+With the new clk_dly the latch bench's trim of tt die 1 moved from code 30 to 29 and its raw offset
+from 1.1 to 2.9 mV, though the clock's timing had not changed the decision: the bench's own gates,
+resistors and capacitors came after clk_dly in the deck, and ngspice draws mismatch in netlist
+order. clk_dly is now last in the latch bench as in sawgrass_top, and both clk_dly forms give the
+same codes and offsets there.
+
+## The latch decided too slowly at the top of the input range
+The extracted core decided in up to 27.4 ns from clkd's fall at fast (85 °C, 1.32 V) and 26.3 ns at
+the kit's fs corner, 2 mV from threshold at the die's replica level (0.63 to 0.72 V), against the
+25 ns that leaves the low phase to the flush: the 2.4/1.5 µm input pair carries little current at
+0.5 to 0.7 V of source-gate voltage, so p and q integrate slowly. The pair is now 4.8/0.75 µm, the
+same area (so its 1.6 mV σ holds) at four times the W/L: 5.1 to 11.2 ns at tt, slow, fast and at fs
+and sf at 85 °C/1.32 V and −25 °C/1.08 V (`signoff run signoff/cmp_core.toml`, 2026-12-25). The
+wider pair's lower I/gm and its junctions on p and q cut the step to about 1.0 mV, so the DAC units
+went from 0.15/0.18 to 0.15/0.21 µm: 1.22 to 1.31 mV at the replica level at 27 °C and 1.2 V at ss,
+tt and ff, two dies each, all inside 1.25 mV ± 5 %.
+
+## Half-grid DAC gates broke LVS
+DAC units drawn at l = 0.205 µm put their gate edges on a half grid, and Magic rounded them
+differently from one unit to the next, so LVS found 41 devices against 37. The units are now drawn
+by one procedure at exactly the unit's length, mirrored about the core's centre line, at 0.21 µm,
+which is on the grid.
