@@ -35,3 +35,23 @@ def test_empty_run_folder_and_missing_spec_fail(tmp_path):
         bench_cost.benches(tmp_path)
     with pytest.raises(SystemExit):
         bench_cost.benches(tmp_path / "nothing")
+
+
+TIME_REPORT = """\tCommand being timed: "bash .ci/run"
+\tUser time (seconds): 40000.50
+\tSystem time (seconds): 800.10
+\tPercent of CPU this job got: 690%
+\tElapsed (wall clock) time (h:mm:ss or m:ss): 1:38:20
+"""
+
+
+def test_whole_run_from_the_time_report():
+    cpu, wall = bench_cost.whole_run(TIME_REPORT)
+    assert cpu == pytest.approx(680.01, abs=0.01)
+    assert wall == pytest.approx(98.33, abs=0.01)
+    assert bench_cost.whole_run(TIME_REPORT.replace("1:38:20", "12:05.5"))[1] == pytest.approx(12.09, abs=0.01)
+
+
+def test_time_report_without_a_line_fails():
+    with pytest.raises(SystemExit):
+        bench_cost.whole_run(TIME_REPORT.replace("System time", "Sys time"))

@@ -6,19 +6,22 @@ stages in series from CH, so its output charges the bus (V1 for cell A, V2 for c
 minus two thresholds, largely in subthreshold. On the falling clock edge the PMOS-input StrongARM
 latch compares V1 − V2 with its threshold, CH falls so that the buses float through the decision,
 and the flush line (FL) rises once an output of the latch has switched and discharges both buses
-within a nanosecond. The latch's clock comes through `clk_dly`: it follows clk's rise within
-0.2 ns, so the latch resets while FL still holds the buses, and clk's fall only after six hv
-inverter stages of ch_drv's kind (1.0 to 3.7 ns), so the latch fires once CH, CHR and the test gates
-are off, at every corner of process, supply and temperature. The SR latch holds the answer, and the
-controller registers it at the next rising edge. A decision takes 5 to 20 ns, and up to 35 ns at ff, 85 °C, where the buses sit near
-0.9 V after the latch's kickback; the 50 ns low phase covers it.
+within a nanosecond. The latch's clock comes from `clk_dly`, which watches the lines themselves: a
+clock-gated wide NOR with one small tap at the far end of every CH line, on CHR and on the test
+gates' control, so clkd follows clk's rise within 0.2 ns (the latch resets while FL still holds the
+buses) and falls only once clk is low and every line is off, whatever the delay of the logic or its
+routing. The latch fires 0.97 to 3.3 ns after the last line has fallen at every corner of process
+and temperature, with the logic's outputs on time or 1 ns late. The SR latch holds the answer, and
+the controller registers it at the next rising edge. A decision 2 mV from the threshold takes 5 to
+11 ns from clkd's fall at the array's level, at tt, ss, ff and the kit's fs and sf corners.
 
 The latch's offset is trimmed by a 6-bit binary-weighted DAC of MOS gate capacitors on its
 integration nodes p and q. Bit i puts 2^i units on q when it is 1 and their twins on p when it is 0,
-so the threshold rises with the code. The units are 0.15/0.18 µm NMOS gates, and the wiring of p and
+so the threshold rises with the code. The units are 0.15/0.21 µm NMOS gates, and the wiring of p and
 q (about 20 fF each in the drawn core) is the rest of the integration capacitance. In test mode
-both buses are tied to the replica stack (two cells in parallel on CHR) by CMOS gates that open as
-CHR falls, so the latch decides on floating buses as in a read, and the controller runs a
+both buses are tied to the replica stack (two cells in parallel on CHR) by CMOS gates on tg, the
+input of CHR's driver (test & clk), so the gates are off two stages before the replica stops and the
+latch decides on floating buses at the replica's level, as in a read. The controller runs a
 successive-approximation search from the MSB,
 reading each trial code five times and keeping the bit on three answers of five. During the search
 th adds half a step on p, so the residual is within half a step.
@@ -43,7 +46,7 @@ A read takes two clock cycles of puf_ctrl and one evaluation of the array:
 | cycle | clk high (evaluation) | clk falling edge | clk low |
 |---|---|---|---|
 | 1 | `chal` is registered as `sel` on the falling edge before | | |
-| 2 | CH[k] = sel & clk rises, FL falls, V1 and V2 charge from the flushed level | the latch fires 1.0 to 3.7 ns later, through clk_dly, on floating buses | the SR latch holds `resp`; FL rises within 1 ns of the decision and flushes both buses |
+| 2 | CH[k] = sel & clk rises, FL falls, V1 and V2 charge from the flushed level | CH falls, and the latch fires 1.0 to 3.3 ns after it, through clk_dly, on floating buses | the SR latch holds `resp`; FL rises within 1 ns of the decision and flushes both buses |
 | 3 | `resp_q` is registered on the rising edge | | |
 
 The trim search runs in test mode: every cycle CHR evaluates instead of a CH line, both buses follow

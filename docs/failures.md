@@ -344,3 +344,18 @@ DAC units drawn at l = 0.205 µm put their gate edges on a half grid, and Magic 
 differently from one unit to the next, so LVS found 41 devices against 37. The units are now drawn
 by one procedure at exactly the unit's length, mirrored about the core's centre line, at 0.21 µm,
 which is on the grid.
+
+## The drawing adds about 6 mV of raw offset (open)
+The nominal die's raw offset is −2.4 mV on the schematic and +3.9 mV on the extraction of the drawn
+core at tt, 27 °C and 1.2 V (`signoff sim signoff/cmp_core.toml trim --corner tt --samples 0`, with
+and without `--schematic`, 2026-12-25). Copies of the extracted netlist with parts removed put it
+down step by step: the extracted devices alone gave −1.6 mV, with the twin of the search unit on q
+−0.9 mV, with every capacitance but the couplings moved to ground −0.4 mV, and the real couplings
+brought it to +3.9 mV; the couplings among inp, inn and the tail alone carry about 4 mV. The tail
+couples 0.38 fF to inn and 0.18 fF to inp: inn's join track is the top track of its channel, right
+under the tail's track, and inn's riser runs 1 µm from the tail's. The tail jumps as clkd falls while
+the buses float, so it kicks inn harder than inp. Setting the two couplings equal in the extracted
+netlist of the first core moved its raw offset from +3.6 to +0.6 mV. Two layout trials (vdd as the top
+track of both gate channels; both join tracks in one channel) gave +2.4 and +2.9 mV and were not
+kept: the cross-quad is point-symmetric but the wiring around it is not, and a symmetric route of the
+inputs past the tail is still to be drawn.
