@@ -359,3 +359,32 @@ netlist of the first core moved its raw offset from +3.6 to +0.6 mV. Two layout 
 track of both gate channels; both join tracks in one channel) gave +2.4 and +2.9 mV and were not
 kept: the cross-quad is point-symmetric but the wiring around it is not, and a symmetric route of the
 inputs past the tail is still to be drawn.
+
+## A 5 ps d_cosim delay sent clock events back in time
+With the co-simulated logic's delay cut from 1 ns to 5 ps, the Icarus shim printed "time reversal"
+207 times in one tt transient, and a clock edge reached the logic 12 ps late. From d_cosim's source:
+a clock event lands inside an analog step and the logic answers at the event's time; the step ends
+more than the delay later, so d_cosim cuts it back to a third of the delay after the event, ngspice
+rejects the cut step as well and goes back before the event, which the logic has already taken. At
+1 ns and a 0.4 ns maximum step the cut never happened. The logic's inputs (clock and resp) now also
+drive a dac_bridge with 1 ps edges onto nodes that nothing loads, so each input event ends an analog
+step and the next step is 0.1 ps; the outputs then land 5 ps after the logic's input, with no
+reversal.
+
+## The CH edges were counted twice
+The line-to-fire measure of the chip bench first found 171 CH falls where 96 reads had been made:
+as the clock rises, the latch's reset kicks both buses to −0.49 V at tt through the input pair's
+gate capacitance, and the selected CH line, rising, stalls at 0.52 to 0.60 V for about 1.5 ns and
+dips back through half the supply. An edge now counts only where the line was on the other side of
+half the supply 10 ns before.
+
+## The whole-circuit transient stalled at its own reltol
+The transient of tt die 2 at a 0.5 ns maximum step stopped at 7.58548 µs twice, with 'cause
+unrecorded': in a read cycle the latch regenerated and its output inverter (outp, XB3/XB4) rose from 0
+to 0.33 V within one step, after which no step converged. At the deck's reltol of 1e-3 the median
+step through a regeneration was the 0.5 ns cap itself, with up to 0.65 V of an output edge inside one
+step, so the cap's value decided by chance whether a decision went through. At the header's 1e-4 the
+median step there is 96 ps and no step carries more than 0.31 V of an edge; the deck now runs at
+1e-4 with the 0.4 ns cap, at about 1.6 times the cost. Dies 1 and 2 at tt then ran to their ends,
+and dies of seeds 101 and 102 at fast had run to theirs at 1e-3 (hand runs of 2026-12-25); the fast
+stop at 9.8 µs of an earlier die was not reproduced, since its seed was not recorded.
