@@ -5,8 +5,9 @@ contactless smart card or RFID tag. Each of its 64 cells is two cascaded sg13_lv
 each losing one threshold, so the cell's output evaluates near VDD minus two thresholds, largely in
 subthreshold, and carries both devices' mismatch. The cells form 32 fixed pairs, each giving one
 response bit, and a one-hot challenge selects a pair. A PMOS-input StrongARM latch, whose offset is
-trimmed by a 6-bit MOS-gate capacitor DAC on its integration nodes, reads V1 minus V2 at the falling
-clock edge, and an SR latch holds the answer. A SystemVerilog controller selects pairs, runs the
+trimmed by a 6-bit MOS-gate capacitor DAC on its integration nodes, reads V1 minus V2 once the
+clock has fallen and every challenge line and the test gates are off (its clock comes from a detect
+of the lines themselves), and an SR latch holds the answer. A SystemVerilog controller selects pairs, runs the
 trim search (successive approximation with 3-of-5 votes) in test mode against a replica stack, and
 reads each pair at the trim code plus and minus seven steps for enrolment masking.
 
@@ -77,6 +78,8 @@ Records too long for CI are make targets whose output is committed with its gene
 |---|---|
 | `make model-enrol` | `docs/records/model_enrol.md`: the whole procedure on the model at tt, slow and fast (block simulations at the nine supply and temperature points, then 500 model dies trimmed, enrolled and read), about 25 minutes on three cores |
 | `make record-settle` | `docs/records/settle_drift.md`: settling and drift of every pair of eight slow dies |
+| `make record-dac` | `docs/records/dac_linearity.md`: the threshold at all 64 codes of the drawn core, two dies at tt, slow and fast at the replica level (step, DNL, INL, monotonicity), about 25 minutes on two cores |
+| `make record-chip` | `docs/records/chip_dies.md`: the whole-circuit transient on eight dies of seeds 101 to 108 at tt, slow and fast, with each die's code, errors and run time or its stop; about 40 minutes a die, two at a time (not run yet: `signoff/pending`, chip_record) |
 | `make plots RUN=build/signoff` | the datasheet's plots in `docs/`, from a finished sign-off run's folders, with matplotlib in a venv of its own |
 
 The whole-circuit transient of die 1 at the typical corner (the run that `make die` makes) gave trim
