@@ -69,7 +69,7 @@ list.
 
 | command | what it does |
 |---|---|
-| `make die` | builds the netlists and the logic, then trims, enrols and reads dies 1 and 2 at the typical corner, one whole-circuit transient each (about 25 minutes, the two side by side); prints every 30 s how far each transient has gone, then each die's trim code, mask and response and its errors against the combined benches |
+| `make die` | builds the netlists and the logic, then trims, enrols and reads dies 1 and 2 at the typical corner, one whole-circuit transient each (about 35 minutes, the two side by side); prints every 30 s how far each transient has gone, then each die's trim code, mask and response and its errors against the combined benches |
 | `make test` | builds everything from source (the cell netlist, the logic and the drawn core), runs the Python tests, runs `signoff run` on `signoff/cmp_core.toml` and `signoff/sawgrass.toml` together and prints `signoff/pending` |
 
 Records too long for CI are make targets whose output is committed with its generator:
@@ -83,11 +83,14 @@ Records too long for CI are make targets whose output is committed with its gene
 | `make plots RUN=build/signoff` | the datasheet's plots in `docs/`, from a finished sign-off run's folders, with matplotlib in a venv of its own |
 
 The whole-circuit transient of die 1 at the typical corner (the run that `make die` makes) gave trim
-code 29 (the combined benches of the same die gave 30, within the one code that the chip row allows),
-the mask `00001111000000000110000000010010` (pairs 4 to 7, 17, 18, 27 and 30 masked, pair 0 first)
-and the response `10011101000011111001010110011011`, with no error against the combined benches
-(`signoff sim signoff/sawgrass.toml chip --corner tt --samples 2`, 2026-12-24, at a 0.5 ns step;
-the bench now steps at 0.4 ns, which gave the same code).
+code 26, the code of the search through the same die's test path, the mask
+`00001111000000000110000000010010` (pairs 4 to 7, 17, 18, 27 and 30 masked, pair 0 first) and the
+response `10011101000011111001010110011011`, with no error against the combined benches; die 2 gave
+code 26, the mask `00010100000000000010000000000100` and the response
+`01011110011001001110111010011110`, also with no error. Each transient took 33 minutes beside five
+others (`signoff sim signoff/sawgrass.toml chip --corner tt --samples 2`, 2026-12-25). Die 1's mask
+and response are those that the first drawn core gave on 2026-12-24, before the latch's input pair,
+its clock and the test gates changed.
 
 ## Documents
 
