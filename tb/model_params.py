@@ -186,7 +186,7 @@ def array_head(supply, temp):
     return [spice.head(["cmp_core", "puf_array"], vdd=supply, temp=temp),
             "* cmp_core in reset (clock high) as the buses' load, the array idle, sources on the pins",
             "xcmp v1 v2 vdd 0 0 0 0 0 0 0 outp outn vdd 0 cmp_core",
-            "xarray " + " ".join(["0"] * die.PAIRS) + " chr chr tgb test v1 v2 vdd 0 puf_array",
+            "xarray " + " ".join(["0"] * die.PAIRS) + " chr chr tgb 0 test v1 v2 vdd 0 puf_array",
             f"vdd vdd 0 dc {supply}"]
 
 
