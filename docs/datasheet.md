@@ -37,7 +37,7 @@ restores the code after each reset with `trim_load`, since `rst_n` clears it.
 |---|---|
 | supply vdd | 1.08 to 1.32 V |
 | temperature | −25 to 85 °C |
-| process | ss, tt and ff of the kit's MOS corners (slow: ss, wcs passives; fast: ff, bcs) |
+| process | ss, tt and ff of the kit's MOS corners (slow: ss, wcs passives; fast: ff, bcs); the latch's decision time also at fs and sf, 85 °C/1.32 V and −25 °C/1.08 V |
 | clock | 10 MHz, 50 ns high (evaluation), 50 ns low (decision and flush) |
 | trim and enrolment | 27 °C and 1.2 V, at the die's own process |
 
@@ -91,23 +91,25 @@ and the SR latch are schematics with junction areas and estimated wire loads.
 
 | quantity | figure | bench, corner and run |
 |---|---|---|
-| replica level at 27 °C, 1.2 V | 235 to 261 mV (ss), 387 to 411 mV (tt), 531 to 555 mV (ff) | trim, 2 dies a corner, `signoff sim signoff/cmp_core.toml trim --corner tt,slow,fast --samples 2 --at vdd=1.2 --at temp=27` and the same on `signoff/sawgrass.toml` (2026-12-24) |
-| replica level at 85 °C, 1.32 V, fast | 700 to 719 mV | trim, `--corner fast --at vdd=1.32 --at temp=85` (2026-12-24) |
-| trim step at the replica level, 27 °C, 1.2 V | 1.29 and 1.26 mV (ss), 1.23 and 1.17 mV (ff), dies 1 and 2 | trim, `signoff sim signoff/sawgrass.toml trim --corner slow,fast --samples 2 --at vdd=1.08,1.2,1.32 --at temp=-25,27,85` (2026-12-24, with clk_dly and the 30 fF bench bus) |
-| span, half of thr63 − thr0 | 38.9 to 40.6 mV | same run |
-| raw offset (threshold at code 31.5), 27 °C, 1.2 V | 1.6 and 5.6 mV (ss), 0.6 and 4.1 mV (ff) | same run |
-| residual after the search | −0.56 to +0.44 mV | same run |
-| trimmed offset over the 3 × 3 grid | 0.06 to 0.94 mV at ss and ff, two dies each | same run |
-| flush time after FL crosses half the supply | 0.38 to 0.75 ns at every corner and hot at each supply | flush, `signoff sim signoff/sawgrass.toml flush --corner tt,slow,fast` and the same with `--at vdd=1.08,1.32 --at temp=85` (2026-12-24, with clk_dly) |
-| FL rising after the first output crosses half the supply | 0.48 to 0.96 ns | flush, same runs |
-| latch decision with the inputs tied (a near-tie), from clk's fall | 15 to 20 ns (slow), 18 to 23 ns (tt), 27 to 29 ns (fast) | flush, same runs |
-| analog power, one read a cycle | 5.76 µW (tt) | power, `signoff sim signoff/sawgrass.toml power --corner tt` (2026-12-24, with clk_dly) |
-| standby current | 31.3 nA (fast, 85 °C, 1.32 V) | standby, `signoff sim signoff/sawgrass.toml standby --corner fast` (2026-12-24, with clk_dly) |
-| latch fires after clk falls / resets after clk rises | 1.0 to 3.7 ns / 0.08 to 0.20 ns, 0.40 to 1.37 ns after chrb crosses half the supply | test-mode copy of the flush deck at the three processes, 1.08 and 1.32 V, −25 and 85 °C (hand run, 2026-12-24) |
+| replica level at 27 °C, 1.2 V | 244 and 259 mV (ss), 392 and 409 mV (tt), 534 and 553 mV (ff), dies 1 and 2 | trim, `signoff sim signoff/cmp_core.toml trim --corner tt,slow,fast --samples 2 --at vdd=1.2 --at temp=27` (2026-12-25, the core's own search) |
+| replica level at 85 °C, 1.32 V, fast | 697 to 717 mV | trim, `signoff sim signoff/sawgrass.toml trim --corner slow,fast --samples 2 --at vdd=1.08,1.2,1.32 --at temp=-25,27,85` (2026-12-25, the search through the test path) |
+| trim step at the replica level, 27 °C, 1.2 V | 1.246 and 1.228 mV (ss), 1.308 and 1.277 mV (tt), 1.265 and 1.215 mV (ff), dies 1 and 2, all inside 1.25 mV ± 5 % | trim, the run of the replica level's row |
+| span, half of thr63 − thr0 | 38.3 to 41.2 mV | same run |
+| raw offset (threshold at code 31.5), 27 °C, 1.2 V | 5.9 and 6.9 mV (ss), 5.6 and 6.4 mV (tt), 5.1 and 5.9 mV (ff); +3.9 mV on the nominal die, −2.4 mV on its schematic (`signoff/pending`, drawn_offset) | same run, and `--samples 0` with and without `--schematic` |
+| residual after the core's own search | −0.44 to +0.56 mV | same run |
+| trimmed offset over the 3 × 3 grid at the code of the test path | 0.06 to 2.44 mV at ss and ff, two dies each (the largest at ss, 85 °C, 1.32 V) | trim, the run of the fast replica level's row |
+| flush time after FL crosses half the supply | 0.44 and 0.49 ns (fast, tt) | flush, `signoff sim signoff/sawgrass.toml flush power standby --corner tt,fast` (2026-12-25) |
+| FL rising after the first output crosses half the supply | 0.39 and 0.49 ns (fast, tt) | flush, same run |
+| latch decision with the inputs tied (a near-tie), from clk's fall | 9.6 ns (tt), 12.4 ns (fast) | flush, same run |
+| analog power, one read a cycle | 6.00 µW (tt) | power, same run |
+| standby current | 34.2 nA (fast, 85 °C, 1.32 V) | standby, same run |
+| latch fires after the last line falls / resets after clk rises | 0.97 to 3.26 ns (least at fast, −25 °C, 1.32 V), the logic on time or 1 ns late / 0.08 to 0.20 ns | linefire, `signoff sim signoff/sawgrass.toml linefire --corner tt,slow,fast --at temp=-25,27,85` (2026-12-25, with the 2.4/1.5 µm input pair of the first core) |
+| decision 2 mV from the threshold, from clkd's fall, at the replica level | 7.1 and 7.4 ns (tt), 6.4 and 6.5 ns (ss, −25 °C, 1.08 V), 9.8 and 10.6 ns (ff, 85 °C, 1.32 V), 10.4 and 11.2 ns (fs, 85 °C, 1.32 V), 8.2 and 8.8 ns (fs, −25 °C, 1.08 V), 6.0 and 6.2 ns (sf, 85 °C, 1.32 V), 5.1 and 5.3 ns (sf, −25 °C, 1.08 V) | decision, `signoff run signoff/cmp_core.toml` (2026-12-25), dies 1 and 2 |
+| DAC linearity at the replica level | monotonic, worst DNL −0.49 steps (at the MSB), worst INL 0.27 steps | `make record-dac`, `docs/records/dac_linearity.md` (2026-12-25) |
 | logic after the kit's OpenROAD flow | 0 routing violations, setup slack 12.93 ns (slow), hold slack 0.0067 ns (fast), 5 % derate | flow, `signoff sim signoff/sawgrass.toml flow` (2026-12-24) |
-| pair σ of V1 − V2 | 44.6 and 39.6 mV (tt, dies 1 and 2) | enrol, clean-clone run of 2026-12-24 |
+| pair σ of V1 − V2 | 44.6 and 39.6 mV (tt, dies 1 and 2) | enrol, `signoff sim signoff/sawgrass.toml enrol --corner tt --samples 2` (2026-12-25) |
 | masked pairs | 25.0 and 12.5 % (tt, dies 1 and 2), no flips | enrol, same run |
-| latch and bus noise, input-referred, transient estimate | 0.62 mV (tt), 0.49 mV (slow), 0.71 mV (fast), each ±15 % | noise, `signoff sim signoff/sawgrass.toml noise --corner tt` and slow, fast (2026-12-24); the .noise figure beside it is 0.55 to 0.62 mV |
+| latch and bus noise, input-referred, transient estimate | 0.62 mV (tt), 0.49 mV (slow), 0.71 mV (fast), each ±15 % | noise, `signoff sim signoff/sawgrass.toml noise --corner tt` and slow, fast (2026-12-24); the .noise figure beside it is 0.55 to 0.62 mV, on the first drawn core (2.4/1.5 µm input pair); not rerun since |
 
 Both noise figures are estimates: ngspice has no periodic noise analysis, and its devices are silent
 in a transient, so the noise bench adds seeded sources sized from .noise at the integration point and
@@ -116,13 +118,15 @@ estimate (m·kT/2C of two diode-connected devices in subthreshold), not a simula
 
 ## The drawn core
 
-cmp_core is drawn by `layout/cmp_core.tcl` (`make layout`), 26.1 × 71.3 µm, with the input pair as
-a common-centroid cross-quad with dummies, the cross pairs interleaved, and the DAC as four rows of
+cmp_core is drawn by `layout/cmp_core.tcl` (`make layout`), 26.1 × 72.5 µm, with the input pair
+(4.8/0.75 µm, two units a side) as a common-centroid cross-quad with dummies, the cross pairs interleaved, and the DAC as four rows of
 shared-diffusion strips whose bits sit on the array's centre for p and for q, p and q mirror images,
 inside a substrate-tie ring. It is DRC clean in the kit's KLayout deck and matches its schematic in
 LVS (`signoff run signoff/cmp_core.toml`, SIGNOFF PASS in the clean-clone run of 2026-12-24). The
-extraction puts about 20 fF of wiring on each of p and q and 19 fF on dp and dn; that wiring is the
-latch's integration capacitance.
+extraction puts about 21 fF of wiring on each of p and q and 19 fF on dp and dn; that wiring is the
+latch's integration capacitance. The tail's coupling to the two inputs is not matched (0.38 fF to inn,
+0.18 fF to inp), which adds about 4 mV to the nominal die's raw offset (`signoff/pending`,
+drawn_offset).
 
 ![cmp_core layout](cmp_core_layout.png)
 
