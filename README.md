@@ -19,7 +19,7 @@ reads each pair at the trim code plus and minus seven steps for enrolment maskin
  trim_load  ─►│   3-of-5 majority    │ test ─────────────── S1: V1↔VREP, S2: V2↔VREP, DAC ½ step
  trim_in[5:0]►│ margin: code ±7      │ clk ──────────► fl_drv ── FL ──► 66 flush NMOS          │
  clk, rst_n ─►│ resp register        │ trim[5:0] ──► trim_dac ═ p,q ═ sa_latch ◄─ V1,V2 ◄─────┘
- resp_q ◄─────│                      │ ◄── resp ─── sr_latch ◄─ outp,outn ─┘   (fires on clk↓)
+ resp_q ◄─────│                      │ ◄── resp ─── sr_latch ◄─ outp,outn ─┘   (clkd: clk↓ and every line off)
  trim_done ◄──│                      │
  trim_code ◄──└──────────────────────┘
 ```
