@@ -27,35 +27,40 @@ reads each pair at the trim code plus and minus seven steps for enrolment maskin
 ## Results
 
 <!-- results: written by tools/results_table.py from signoff's spec/table.md; do not edit by hand -->
-From `signoff run signoff/sawgrass.toml` at commit 320cd4c, 2026-12-25 00:32 UTC: verdict SIGNOFF OPEN.
+From `signoff run signoff/sawgrass.toml` at commit c33f47f, 2026-12-25 08:28 UTC: verdict SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | one whole-circuit transient trims, enrols and reads a die; bits and trim code that differ from the combined benches of the same die | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| as function_tt, at every corner | at most 0 | 1 | bits | slow sample 1 | 0 | 1 | missed on the schematic |
+| as function_tt, at every corner | at most 0 | 1 | bits | fast sample 1 | 0 | 1 | missed on the schematic |
 | unmasked bits of a die that flip at any supply and temperature after enrolment at 27 C and 1.2 V; a mean of 0.25 over eight dies is 2 bits of 256 | at most 0.25 | 0 | bits per die | tt, mean of 8 samples | 0 | 0 | met on the schematic |
-| pairs masked at enrolment (answers differ at the trim code plus and minus seven steps), mean over eight dies | at most 25 | 19.922 | % | tt, mean of 8 samples | 17.969 | 19.922 | met on the schematic |
-| stretch: masked fraction, mean over eight dies | at most 15 | 19.922 | % | tt, mean of 8 samples | 17.969 | 19.922 | missed on the schematic (stretch) |
-| \|(V1-V2) at the sampling edge minus (V1-V2) after 1 us of evaluation\| | at most 2 | 1.809 | mV | slow sample 1 | 1.2156 | 1.809 | met on the schematic |
-| \|comparator offset\| with the code trimmed at 27 C and 1.2 V at the sample's process, read at each supply and temperature | at most 4 | 1.5625 | mV | slow temp=-25 vdd=1.32 sample 5 | 0.0625 | 1.5625 | met on the schematic |
-| from the flush line crossing VDD/2 at the far end of the array until V1 and V2 are both below 10 mV | at most 5 | 0.6457 | ns | slow | 0.3776 | 0.6457 | met on the schematic |
-| analog supply power reading one pair every cycle at 10 MHz with 50 ns evaluation (1 pJ per bit) | at most 10 | 5.7646 | uW | tt | 5.7646 | 5.7646 | met on the schematic |
-| analog supply current with all challenges low and the clock stopped, taken from a transient | at most 100 | 31.282 | nA | fast | 31.282 | 31.282 | met on the schematic |
-| mean inter-die Hamming distance over 500 model dies, with the model's parameters from block simulations at this corner | at least 45, at most 55 | 49.988 | % | fast | 49.988 | 49.992 | met on the schematic |
-| worst over pairs of \|dV(model) - dV(transistors)\| / max(2 mV, 10% of \|dV(transistors)\|), same dies | at most 1 | 0.7771 |  | tt sample 2 | 0.6511 | 0.7771 | met on the schematic |
+| pairs masked at enrolment (answers differ at the trim code plus and minus seven steps), mean over eight dies | at most 25 | 19.531 | % | tt, mean of 8 samples | 18.75 | 19.531 | met on the schematic |
+| stretch: masked fraction, mean over eight dies | at most 15 | 19.531 | % | tt, mean of 8 samples | 18.75 | 19.531 | missed on the schematic (stretch) |
+| \|(V1-V2) at the sampling edge minus (V1-V2) after 1 us of evaluation\| | at most 2 | 1.9946 | mV | slow sample 1 | 1.2731 | 1.9946 | met on the schematic |
+| \|comparator offset\| with the code trimmed at 27 C and 1.2 V at the sample's process, read at each supply and temperature | at most 4 | 2.9375 | mV | fast temp=85 vdd=1.32 sample 8 | 0.0625 | 2.9375 | met on the schematic |
+| from the flush line crossing VDD/2 at the far end of the array until V1 and V2 are both below 10 mV | at most 5 | 0.6414 | ns | slow | 0.4429 | 0.6414 | met on the schematic |
+| analog supply power reading one pair every cycle at 10 MHz with 50 ns evaluation (1 pJ per bit) | at most 10 | 5.9962 | uW | tt | 5.9962 | 5.9962 | met on the schematic |
+| analog supply current with all challenges low and the clock stopped, taken from a transient | at most 100 | 34.198 | nA | fast | 34.198 | 34.198 | met on the schematic |
+| mean inter-die Hamming distance over 500 model dies, with the model's parameters from block simulations at this corner | at least 45, at most 55 | 49.994 | % | fast | 49.994 | 49.998 | met on the schematic |
+| worst over pairs of \|dV(model) - dV(transistors)\| / max(2 mV, 10% of \|dV(transistors)\|), same dies | at most 1 | 0.7841 |  | tt sample 2 | 0.6308 | 0.7841 | met on the schematic |
 | failed checks of the self-checking Icarus bench of the trim FSM around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | logic outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 12.934 | ns | tt | 12.934 | 12.934 | met |
 | worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.0067 | ns | tt | 0.0067 | 0.0067 | met |
+| from the last line's fall (the selected CH at the cells, CHR, chrb at VDD/2) to the latch's clock at VDD/2, reads and test cycles with the logic on time and 1 ns late; the least of the four | at least 0.3 | 0.9664 | ns | fast temp=-25 | 0.9664 | 3.2575 | met on the schematic |
 <!-- end results -->
 
-The table comes from the clean-clone run of commit 320cd4c (`bash .ci/run` with an empty HOME,
-2026-12-24, 78 minutes on 8 cores; the run of commit 472c544 gave the same figures): SIGNOFF OPEN on `signoff/sawgrass.toml` and SIGNOFF PASS on
-`signoff/cmp_core.toml`, whose drawn core is extracted and simulated in every row here too. Every
-row is met except function, where slow die 1 and fast die 2 trim two or three codes from the combined
-benches' search and one bit differs on each; it stays in `signoff/pending` after three recorded
-attempts (docs/failures.md). The stretch row on the masked fraction is missed, and the planted faults
+The table comes from the clean-clone run of commit c33f47f (`bash .ci/run` with an empty HOME,
+2026-12-25, 71 minutes on 8 cores and 553 core-minutes, `docs/records/ci_cost.md`): SIGNOFF OPEN on
+`signoff/sawgrass.toml` and SIGNOFF PASS on `signoff/cmp_core.toml`, whose drawn core is extracted
+and simulated in every row here too. The commits after it change documents, the text of pending rows
+and of a row's description, add the project's own trim_step item, and tidy the generator of the flush,
+power, standby and line-fire decks, whose decks come out byte for byte the same. Every row is met except function: fast die 1 trims to code 26 where the
+search through the same die's test path gives 25, and one answer differs by more than a step from its
+level; it stays in `signoff/pending` with its figures. The line_fire row (last in the table) and the
+drawn core's decision row (5.15 to 11.05 ns against 25 ns, in `signoff/cmp_core.toml`) are the
+project's own. The stretch row on the masked fraction is missed, and the planted faults
 (cell_bulk_on_source, majority_two_of_five, tail_gate_on_dn, reset_on_wrong_node) were each caught.
 The "schematic" in the status column names the array and drivers; cmp_core is its extraction.
 Nothing here is signed off.

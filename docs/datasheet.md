@@ -134,40 +134,38 @@ drawn_offset).
 
 ![raw and trimmed offset](offset_trim.png)
 
-The plots of this section come from the clean-clone sign-off run of commit 472c544 (`bash .ci/run`,
-2026-12-24; `make plots`, `tools/plots.py`), in which cmp_core is simulated from its extraction in
+The plots of this section come from the clean-clone sign-off run of commit c33f47f (`bash .ci/run`,
+2026-12-25; `make plots`, `tools/plots.py`), in which cmp_core is simulated from its extraction in
 every row and the array, the drivers, the SR latch and clk_dly from their schematics. Die n is the
 same mismatch draw at tt, slow and fast, so each plot holds eight independent dies at three process
-corners. Every run of the trim and enrolment benches finished; the trim run of slow die 7 at 27 °C
-and 1.2 V did so on its 60 ps fallback.
+corners. Every run of the trim and enrolment benches finished.
 
 Before trim the latch's threshold is its raw offset, the threshold at code 31.5 at the replica level
-of 27 °C and 1.2 V: +0.63 to +8.88 mV over 24 dies, mean +4.5 mV and σ 2.2 mV (means of +4.4, +5.2
-and +3.8 mV at tt, slow and fast), positive on every die; the nominal die's offset is 3.6 mV at tt in
-the model's block simulation. After the search at 27 °C and 1.2 V the offset read at the nine supply
-and temperature points lies between −1.56 and +1.31 mV (σ 0.54 mV over 216 runs), within ±0.56 mV
-at 27 °C and 1.2 V; the largest, 1.56 mV, is slow die 5 at 1.32 V. The limit is ±4 mV. In the whole
-circuit the trim code sits up to two steps from the combined search on some dies (`signoff/pending`,
-trim_mode_offset), which a read's offset carries too.
+of 27 °C and 1.2 V: +1.6 to +8.4 mV over 24 dies, mean +5.9 mV and σ 1.7 mV (means of +5.9, +6.5
+and +5.3 mV at tt, slow and fast), positive on every die; the drawing adds about 4 mV of it
+(`signoff/pending`, drawn_offset). The trim bench searches through the die's own test path, the
+code that the chip picks, and reads the offset at that code at the nine supply and temperature
+points: −2.94 to +1.94 mV (σ 1.05 mV over 216 runs), the largest at fast die 8 at 85 °C and 1.32 V.
+The limit is ±4 mV. The core's own search at the replica level gives the same code on 10 of the 24
+dies and differs by one or two codes on the rest, most often one higher; the whole-circuit transient sat within one code of the
+test path on the six function dies (`signoff/pending`, trim_mode_offset).
 
 ![threshold against trim code](threshold_code.png)
 
-The threshold at code 0 lies between −40.0 and −29.1 mV and at code 63 between +37.3 and +47.9 mV.
-Only codes 0 and 63, the raw point and the trimmed code were simulated; the lines join each die's
-end points and are not a linearity measurement. The step is 1.23 to 1.31 mV at tt, 1.22 to 1.29 mV
-at slow and 1.12 to 1.23 mV at fast (trim_step in `signoff/pending`), and the trimmed codes are 24
-to 31, below the middle code as the positive raw offset requires.
+The step is 1.23 to 1.31 mV at tt, 1.18 to 1.25 mV at slow and 1.17 to 1.27 mV at fast
+(`signoff/pending`, trim_step), and the trimmed codes are 25 to 29, below the middle code as the
+positive raw offset requires. The DAC is monotonic at every code on two dies at each corner, with a
+worst DNL of −0.49 steps at the MSB (`docs/records/dac_linearity.md`, `make record-dac`).
 
 ![pair differences and the trim window](pair_window.png)
 
-V1 − V2 at the sampling edge of the 32 pairs of eight dies at 27 °C and 1.2 V has σ of 40.7, 40.6
-and 40.9 mV at tt, slow and fast, from −118 to +135 mV. The window of ±7 nominal steps (±8.75 mV)
-holds 19.5, 19.5 and 18.8 % of the pairs.
+V1 − V2 at the sampling edge of the 32 pairs has σ of 31 to 49 mV a die, 40.1 mV on average over the
+24 dies (`signoff/pending`, pair_sigma).
 
 ![masked pairs and flips](flips_masked.png)
 
-The mean masked fraction is 19.9 % at tt and at slow and 18.0 % at fast, under the 25 % limit and
-above the 15 % stretch; die 5 masks 28.1 % at every corner, and the limit applies to the mean of
+The mean masked fraction is 19.5 % at tt, 19.1 % at slow and 18.8 % at fast, under the 25 % limit
+and above the 15 % stretch; the most a die masks is 28.1 %, and the limit applies to the mean of
 eight dies. No unmasked bit flipped on any of the 24 dies at any of the nine read conditions.
 
 ## The model
@@ -221,8 +219,8 @@ drivers, extracted cmp_core).
 
 The agree bench reads a die through the array deck at 27 °C and 1.2 V, prints the four parameters
 that ngspice drew for each of its 132 cell devices, and gives them to the model. Over the 32 pairs of
-each of the two tt dies the worst |dV(model) − dV(transistors)| / max(2 mV, 10 % of |dV|) is 0.65
-and 0.78 (row model_agree, at most 1), the worst error 1.55 and 1.88 mV. The model's common mode sits
+each of the two tt dies the worst |dV(model) − dV(transistors)| / max(2 mV, 10 % of |dV|) is 0.63
+and 0.78 in the clean-clone run of commit c33f47f (0.65 and 0.78 in the run below; row model_agree, at most 1), the worst error 1.55 and 1.88 mV. The model's common mode sits
 10.2 to 10.5 mV above the array's and its replica level 12.9 to 13.3 mV above, a shift that both
 buses share (`signoff sim signoff/sawgrass.toml agree --corner tt --samples 2`, 2026-12-24).
 With the planted fault cell_bulk_on_source (M2's bulk on its source, a label slip in the cell) the
@@ -253,21 +251,24 @@ model_offset). The record, with every die, is `docs/records/model_enrol.md` (202
 
 ## Bench run times
 
-From the clean-clone run of commit 320cd4c (`bash .ci/run`, 2026-12-24, 78 minutes on 8 cores with
-both configurations side by side), written by `tools/bench_cost.py` into `docs/records/ci_cost.md`:
+From the clean-clone run of commit c33f47f (`bash .ci/run`, 2026-12-25, 71 minutes on 8 cores and 553
+core-minutes of CPU, both configurations side by side), written by `tools/bench_cost.py` into
+`docs/records/ci_cost.md`:
 
 | bench | runs in a sign-off | core-minutes | longest run |
 |---|---|---|---|
-| chip | 6 (3 corners × 2 dies) | 145 | 27 min |
-| enrol | 24 (3 corners × 8 dies) | 267 | 14 min |
-| trim | 216 | 140 | 2.9 min |
-| trim on the drawn core alone (cmp_core configuration) | 54 | 51 | 1.8 min |
-| settle | 8 (slow) | 19 | 2.5 min |
-| hd | 3 | 12 | 4.6 min |
-| agree | 2 | 2.8 | 1.4 min |
-| flow, fsm_tb | 1, 1 | 4.6 | 2.7 min |
-| flush, power, standby | 3, 1, 1 | 3.8 | under a minute |
+| chip | 6 (3 corners × 2 dies) | 228 | 47 min |
+| enrol | 24 (3 corners × 8 dies) | 166 | 10 min |
+| trim, the search through the test path | 216 | 124 | 1.0 min |
+| trim on the drawn core alone (cmp_core configuration) | 54 | 42 | 1.4 min |
+| decision (cmp_core configuration) | 14 | 8.3 | 0.8 min |
+| settle | 8 (slow) | 9.9 | 1.3 min |
+| linefire | 9 | 9.6 | 1.4 min |
+| hd | 3 | 7.2 | 2.7 min |
+| agree | 2 | 1.6 | 0.8 min |
+| flow, fsm_tb | 1, 1 | 3.0 | 1.8 min |
+| flush, power, standby | 3, 1, 1 | 1.9 | under a minute |
 
-About 650 core-minutes in all, against the 200 aimed at (DR-19, open); the enrolment's array deck at
-nine conditions is three quarters of an enrolment die. `make model-enrol` takes about 40 minutes on
-three cores.
+About 600 core-minutes in the run folders, against the 200 aimed at (DR-19, open, `signoff/pending`
+ci_cost); the whole-circuit transient at reltol 1e-4 is the largest part. `make model-enrol` takes
+about 40 minutes on three cores.
