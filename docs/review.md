@@ -44,9 +44,9 @@ The sign-off run named as "the sign-off run" is the one of the README's table of
 
 | entry | fix in the design | test or run | state |
 |---|---|---|---|
-| DR-20 chip bench fired before the test gates | the co-simulated logic's outputs land 5 ps after its input events, with the clock and resp events as breakpoints so no step passes one; `sel & clk` and `test & clk` are kit and2 cells on the macro's clock net, as the flow builds them; the transient runs at the header's reltol 1e-4, since at 1e-3 the step through a decision sat at the 0.4 ns cap and the cap decided whether tt die 2 went through | the chip bench prints `t_tgb_clkd_ns` and `t_ch_clkd_ns`, the least time over the whole transient from the test gates' tgb rising and from the selected CH falling to clkd's fall; `make record-chip` runs eight dies of seeds of its own at each corner | 1.42 to 2.06 ns from tgb and 1.17 to 1.72 ns from CH on the dies run at reltol 1e-3 (`signoff sim signoff/sawgrass.toml chip --corner tt,slow,fast --samples 2`, 2026-12-25); row function: see the sign-off run; the 24-die record is not run (open, chip_record) |
+| DR-20 chip bench fired before the test gates | the co-simulated logic's outputs land 5 ps after its input events, with the clock and resp events as breakpoints so no step passes one; `sel & clk` and `test & clk` are kit and2 cells on the macro's clock net, as the flow builds them; the transient runs at the header's reltol 1e-4, since at 1e-3 the step through a decision sat at the 0.4 ns cap and the cap decided whether tt die 2 went through | the chip bench prints `t_tgb_clkd_ns` and `t_ch_clkd_ns`, the least time over the whole transient from the test gates' tgb rising and from the selected CH falling to clkd's fall; `make record-chip` runs eight dies of seeds of its own at each corner | both positive on every transient: 1.42 to 2.07 ns from tgb and 1.18 to 1.73 ns from CH at tt and fast (`signoff sim signoff/sawgrass.toml chip --corner tt,slow,fast --samples 2`, 2026-12-25); function_tt met and function open on fast die 1 alone (one error, code 26 against the test path's 25) in the clean-clone sign-off run of commit c33f47f; the 24-die record is not run (open, chip_record) |
 | DR-21 the latch fired on a delay that raced the lines | clk_dly is a clock-gated wide NOR with a tap at the far end of every CH line, on CHR and on tgb through an inverter: clkd = clk OR NOT idle, so the fire waits for the lines themselves; the test gates take tg (the input of CHR's driver), so they are off before the replica stops | line-fire deck (`tb/linefire.sp`, the project's row line_fire, at least 0.3 ns) at tt, slow and fast at −25, 27 and 85 °C, a read and a test cycle with the logic on time and 1 ns late | shown: 0.97 to 3.26 ns (least at fast, −25 °C, 1.32 V), the reset 0.08 to 0.20 ns after clk's rise (`signoff sim signoff/sawgrass.toml linefire --corner tt,slow,fast --at temp=-25,27,85`, 2026-12-25) |
 | DR-22 no headroom at the top of the input range | input pair 4.8/0.75 µm (same 3.6 µm² as 2.4/1.5, four times the W/L), DAC units 0.15/0.21 µm to hold the step; the latch bench's decision window counts from clkd's fall and ends at 37 ns, where FL must have risen | decision bench on the drawn core (`tb/decision.py`), the project's row decision (at most 25 ns) at tt, slow, fast and fs and sf at 85 °C/1.32 V and −25 °C/1.08 V, two dies, inputs at the die's replica level there | shown: 5.15 to 11.05 ns (fs, 85 °C, 1.32 V at worst), against 10.3 to 27.4 ns with the first core (27.4 ns at fast); cmp_core SIGNOFF PASS in the clean-clone sign-off run, and in `signoff run signoff/cmp_core.toml` of 2026-12-25 with 5.1 to 11.2 ns; 25.6 ns at fs with the inputs held at 0.8 V, above the replica level there (0.63 to 0.65 V), hand run |
 | DR-23 idle leakage against the sampling-edge current | not yet changed | the array deck is to print each bus's idle current and its ratio at fast, 85 °C, 1.32 V | open (bus_leakage) |
-| DR-24 trimmed offset read at the bench's code | the trim bench (and the enrolment and the chip bench's reference) searches through the die's own test path: the whole of sawgrass_top in test mode, chr_en from a kit and2, one read cycle a trial from a flushed start (`tb/search.py`); offset_trimmed reads the offset at that code | the trim bench prints `code` (the path's) and, at 27 °C and 1.2 V, `code_core` (the core's own search); the chip bench prints `code` (the transient's), `code_ref` (the path's at its own condition), `code_trim` (the path's at 27 °C, 1.2 V) and `code_core` | the test gates on chr moved V1 − V2 by 1.4 mV before the fire (docs/failures.md); with tg and the line detect the path and the core agreed on tt dies 1 and 2, and the transients sat within one code of the path (26/26, 26/25, 26/26, 25/24, 25/25 on five dies, reltol 1e-3 runs of 2026-12-25); offset_trimmed at the chip's code: see the sign-off run |
-| DR-25 the drawing's own offset, the DAC's linearity | the cause is found, not drawn out: the tail couples 0.38 fF to inn against 0.18 fF to inp (docs/failures.md) | nominal raw offset of the extraction against the schematic; `make record-dac` sweeps all 64 codes of the extracted core at tt, slow and fast at the replica level (`docs/records/dac_linearity.md`) | open (drawn_offset): +3.9 mV on the extraction against −2.4 mV on the schematic (`signoff sim signoff/cmp_core.toml trim --corner tt --samples 0`, 2026-12-25); the DAC record: see its file |
+| DR-24 trimmed offset read at the bench's code | the trim bench (and the enrolment and the chip bench's reference) searches through the die's own test path: the whole of sawgrass_top in test mode, chr_en from a kit and2, one read cycle a trial from a flushed start (`tb/search.py`); offset_trimmed reads the offset at that code | the trim bench prints `code` (the path's) and, at 27 °C and 1.2 V, `code_core` (the core's own search); the chip bench prints `code` (the transient's), `code_ref` (the path's at its own condition), `code_trim` (the path's at 27 °C, 1.2 V) and `code_core` | the test gates on chr moved V1 − V2 by 1.4 mV before the fire (docs/failures.md); with tg and the line detect the path and the core agreed on tt dies 1 and 2, and the transients sat within one code of the path on the six function dies (26/26 and 26/26 at tt, 25/24 and 25/25 at slow, 26/25 and 26/26 at fast); offset_trimmed at the path's code is −2.94 to +1.94 mV over 216 runs, met; the core's own search differs from the path by up to two codes on 14 of 24 dies (clean-clone sign-off run of commit c33f47f, 2026-12-25); the transient's one-code difference stays open (trim_mode_offset) |
+| DR-25 the drawing's own offset, the DAC's linearity | the cause is found, not drawn out: the tail couples 0.38 fF to inn against 0.18 fF to inp (docs/failures.md) | nominal raw offset of the extraction against the schematic; `make record-dac` sweeps all 64 codes of the extracted core at tt, slow and fast at the replica level (`docs/records/dac_linearity.md`) | open (drawn_offset): +3.9 mV on the extraction against −2.4 mV on the schematic (`signoff sim signoff/cmp_core.toml trim --corner tt --samples 0`, 2026-12-25); the DAC record shows no missing code: monotonic on two dies at each corner, worst DNL −0.49 steps, worst INL 0.27 steps (2026-12-25) |
