@@ -1,9 +1,11 @@
-.subckt clk_dly clk clkd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr tgb vdd vss
+.subckt clk_dly clk clkd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr tgb fl vdd vss
 
-* the latch's clock, fired from the lines themselves (dr-21): clkd = clk or not(idle), where idle
-* rises only once clk is low, every ch line and chr have fallen and the test gates' tgb has risen.
-* it resets on clk's rise, while fl holds the buses; the fire waits for the lines, whatever the
-* logic's delay
+* the latch's clock, fired from the lines themselves (dr-21) and reset once fl holds the buses (dr-30):
+* clkd = clk or not(idle) or fl, where idle rises only once clk is low, every ch line and chr have fallen
+* and the test gates' tgb has risen. the fire waits for the lines, whatever the logic's delay; the reset
+* waits for fl at the array's far end, so the input pair's channel drains onto flushed buses, and at
+* clk's rise, with the latch already in reset, nothing in it moves. a latch that never decides sets no
+* fl and is reset by clk's rise
 
 * tgb, the test gates' pmos control, through an inverter of its own: its tap lets go once tgb is high
 xrlp tgbl tgb vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
@@ -56,12 +58,16 @@ xtg idle tgbl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xbp busy idle vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 xbn busy idle vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
-* nor of clk and busy, then the output, lv: the reset follows clk's rise
-* within 0.08 to 0.2 ns, as fl falls; series pmos 0.6/0.13 each
+* nor of clk, busy and fl, then the output
+* clk and busy lv: the fire follows the last line; series pmos 0.6/0.13
 xpa s clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xpb nb busy s vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xpb sf busy s vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xna nb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xnb nb busy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* fl's tap at the array's far end, hv as the flush devices: the reset starts only once fl has passed
+* their threshold, and the hv pmos is off by then at every supply, so nb does not fight it
+xpc nb fl sf vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+xnc nb fl vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 
 * output onto the latch's clock: tail 1/0.13, four reset devices 0.15/0.13, about
 * 3 ff of wiring; in standby (clk high) its 0.5 um nmos and xpu's 0.15 um are the only lv
@@ -75,5 +81,5 @@ xcwi idle vss cap_cmim w=2.5u l=2.5u
 * clkd: 30 um metal2 to the core
 xcwd clkd vss cap_cmim w=1.15u l=1.15u
 * taps: each line's tap is a gate under idle's metal2 at the line's end, the tgb inverter sits
-* beside puf_array's test gates; like tgbl, busy, s and nb, each under 0.5 ff
+* beside puf_array's test gates, fl's tap at its far end; like tgbl, busy, s, sf and nb, each under 0.5 ff
 .ends

@@ -50,5 +50,5 @@ xsr outp outn resp respb vdd vss sr_latch
 
 * the latch's clock, fired once the lines have fallen: placed last, after the architecture's
 * fixed order, so every deck that holds a prefix of this order draws the same die
-xdly clk clkd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr tgb vdd vss clk_dly
+xdly clk clkd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 ch16 ch17 ch18 ch19 ch20 ch21 ch22 ch23 ch24 ch25 ch26 ch27 ch28 ch29 ch30 ch31 chr tgb fl vdd vss clk_dly
 .ends

@@ -156,7 +156,7 @@ def bench(supply, vcm, bus_kohm=40):
     # the latch's clock through clk_dly, as in sawgrass_top: it fires once the lines it watches have
     # fallen; the bus gates above, on clk, stand for the selected ch, the other lines are low. Last, so
     # the bench's own gates, resistors and capacitors keep their draws whatever clk_dly holds
-    lines.append("xdly clk clkd clk " + " ".join(["vss"] * 31) + " vss vdd vdd vss clk_dly")
+    lines.append("xdly clk clkd clk " + " ".join(["vss"] * 31) + " vss vdd vss vdd vss clk_dly")
     return "\n".join(lines) + "\n"
 
 
