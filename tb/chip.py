@@ -32,6 +32,7 @@ TRIM = (1.2, 27.0)
 KINDS = ("plus", "minus", "read")
 SHIFTS = {"plus": die.MARGIN, "minus": -die.MARGIN, "read": 0}
 HOST = re.compile(r"^\s*host\s+(.*?)\s*$", re.M)
+SAMPLE_LINE = re.compile(r"^\s*sample\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 SIG_CELL = "@n.xtop." + die.CELL_SIGNATURE[len("@n."):]
 SOURCES = ["rtl/trim_fsm.sv", "rtl/puf_ctrl.sv", "tb/chip_host.sv"]
 # the logic's outputs a few ps after the clock edge that the analog blocks see (dr-20)
@@ -84,12 +85,13 @@ def parse_host(text):
 
 
 def compare(differences, levels, answers, code, code_ref):
-    """Errors of the transient against the reference, and the guard-band answers.
+    """Errors of the transient against the reference, the guard-band answers and the misses.
 
     differences[k] is pair k's V1 - V2; levels[k] is {code: threshold} at its common mode, holding the
     transient's code and code +- 7 (clamped to 0..63); answers is {kind: [32 answers]}. An answer that
-    differs counts only where the reference is more than one step from its decision level; a code more
-    than one from the combined trim counts one."""
+    differs counts only where the reference is more than one step from its decision level (a miss);
+    nearer, it is listed in the guard band. A code more than one from the combined trim counts one.
+    guard and misses hold (kind, pair, code read at, distance in steps)."""
     if len(differences) != die.PAIRS or len(levels) != die.PAIRS:
         raise ChipFailed("compare: not one difference and one set of levels a pair")
     for kind in KINDS:
@@ -97,7 +99,7 @@ def compare(differences, levels, answers, code, code_ref):
             raise ChipFailed(f"compare: {kind} answers missing")
     high, low = clamp(code + die.MARGIN), clamp(code - die.MARGIN)
     errors = 1 if abs(code - code_ref) > 1 else 0
-    guard = []
+    guard, misses = [], []
     for k in range(die.PAIRS):
         try:
             step = (levels[k][high] - levels[k][low]) / (high - low)
@@ -106,15 +108,45 @@ def compare(differences, levels, answers, code, code_ref):
         if not step > 0:
             raise ChipFailed(f"compare: pair {k}: the threshold does not rise with the code ({step})")
         for kind in KINDS:
-            level = levels[k][clamp(code + SHIFTS[kind])]
+            read_at = clamp(code + SHIFTS[kind])
+            level = levels[k][read_at]
             expected = differences[k] > level
             if answers[kind][k] != expected:
                 distance = abs(differences[k] - level) / step
                 if distance > 1:
                     errors += 1
+                    misses.append((kind, k, read_at, distance))
                 else:
-                    guard.append((kind, k, distance))
-    return errors, guard
+                    guard.append((kind, k, read_at, distance))
+    return errors, guard, misses
+
+
+def parse_samples(text):
+    """{kind: [32 x (V1 - V2, common mode)]} of the transient at each read's sampling edge.
+
+    The deck prints every sampling edge with the CH lines then high; an edge with exactly one line high
+    is a read of that pair, and each pair is read three times, in the host's order (plus, minus, read).
+    Anything missing, repeated or garbled fails."""
+    reads = {k: [] for k in range(die.PAIRS)}
+    edges = SAMPLE_LINE.findall(text)
+    if not edges:
+        raise ChipFailed("chip: no sampling edge printed")
+    for number, at, dv, cm, line, count in edges:
+        try:
+            dv, cm, line, count = float(dv), float(cm), float(line), float(count)
+        except ValueError:
+            raise ChipFailed(f"chip: garbled sampling edge {number}") from None
+        if round(count) == 1:
+            pair = round(line)
+            if pair not in reads:
+                raise ChipFailed(f"chip: sampling edge {number} on line {line}")
+            reads[pair].append((dv, cm))
+        elif round(count) > 1:
+            raise ChipFailed(f"chip: {count:.0f} lines high at sampling edge {number}")
+    for k, found in reads.items():
+        if len(found) != len(KINDS):
+            raise ChipFailed(f"chip: pair {k} read {len(found)} times, not {len(KINDS)}")
+    return {kind: [reads[k][index] for k in range(die.PAIRS)] for index, kind in enumerate(KINDS)}
 
 
 def build_host(where):
@@ -169,13 +201,33 @@ def transient_deck(vdd, vvp):
     # the latch's decision (median 500 ps at a 0.5 ns cap, an output buffer's whole edge in one step), so
     # the cap alone decided whether a decision went through ('timestep too small' on tt die 2 at 0.5 ns)
     # no KLU here: with it one of twelve transients stopped with 'timestep too small' mid-decision
-    control = ["set noaskquit", "save v(clk) " + " ".join(f"v({node})" for node in EDGE_NODES),
+    control = ["set noaskquit", "save v(clk) v(xtop.v1) v(xtop.v2) " + " ".join(f"v({node})" for node in EDGE_NODES),
                f"let sig = {latch.signature('xtop.xcmp')} * 1000", "echo sig_cmp = $&sig",
                f"let sig = {SIG_CELL} * 1000", "echo sig_cell = $&sig",
                # at 1e-4 the error control sets the step through a decision (median 96 ps); the cap stays 0.4 ns
                f"tran 0.1n {stop:.4e} 0 0.4n"]
     control += edge_measures(vdd)
+    control += sample_measures(vdd)
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+
+
+def sample_measures(vdd):
+    """Control lines that print, at every sampling edge (clk falling through die.SAMPLE of the supply),
+    V1 - V2, the buses' mean, and the index and count of the CH lines then above VDD/2."""
+    half = vdd / 2
+    selected = " + ".join(f"(v(xtop.ch{k}) gt {half:.6g}) * {k}" for k in range(die.PAIRS))
+    count = " + ".join(f"(v(xtop.ch{k}) gt {half:.6g})" for k in range(die.PAIRS))
+    level = die.SAMPLE * vdd
+    return [f"let s_line = {selected}", f"let s_count = {count}",
+            "let s_dv = v(xtop.v1) - v(xtop.v2)", "let s_cm = (v(xtop.v1) + v(xtop.v2)) / 2",
+            f"let s_low = v(clk) lt {level:.6g}", "let n = length(s_low)",
+            "let s_falls = floor(mean(s_low[1,n-1] gt s_low[0,n-2]) * (n - 1) + 0.5)",
+            "echo sample_edges = $&s_falls",
+            "let k = 0", "while k < s_falls", "let k = k + 1",
+            f"meas tran s_at when v(clk)={level:.6g} fall=$&k",
+            "meas tran s_a find s_dv at=$&s_at", "meas tran s_b find s_cm at=$&s_at",
+            "meas tran s_c find s_line at=$&s_at", "meas tran s_d find s_count at=$&s_at",
+            "echo sample $&k $&s_at $&s_a $&s_b $&s_c $&s_d", "end"]
 
 
 def edge_measures(vdd):
@@ -227,14 +279,14 @@ COSIM_SLIP = re.compile(r"time reversal|XSPICE time is behind vtime|output sched
 
 def transient(vdd):
     vvp = build_host(spice.folder())
-    found, text = spice.run("chip", transient_deck(vdd, vvp), title="whole circuit with its logic", minutes=90)
+    found, text = spice.run("chip", transient_deck(vdd, vvp), title="whole circuit with its logic")
     slip = COSIM_SLIP.search(text)
     if slip:
         raise ChipFailed(f"co-simulation: '{slip.group(0)}' in chip.log")
     signature_cmp, signature_cell = spice.need(found, "sig_cmp", "sig_cell", where="chip")
     code, answers = parse_host(text)
     edges = spice.need(found, "t_tgb_clkd_ns", "t_ch_clkd_ns", "tgb_edges", "ch_edges", where="chip")
-    return code, answers, signature_cmp, signature_cell, edges
+    return code, answers, signature_cmp, signature_cell, edges, parse_samples(text)
 
 
 def reference(vdd, temp, code):
@@ -263,7 +315,7 @@ def reference(vdd, temp, code):
     if abs(spice.need(found, "sig_cmp", where="levels")[0] - signature_cmp) > 1e-9:
         raise ChipFailed("the search and the thresholds drew different latches")
     levels = [{each: die.threshold_at(trials, names, each, modes, cm) for each in codes} for _, cm in pairs]
-    return [dv for dv, _ in pairs], levels, code_ref, signature_cmp, signature_cell
+    return pairs, levels, code_ref, signature_cmp, signature_cell
 
 
 def own_seed(seed):
@@ -297,7 +349,7 @@ def main():
     print(f"seed = {own_seed(run['seed'])}", flush=True)
     began = time.monotonic()
     try:
-        code, answers, chip_cmp, chip_cell, edges = transient(vdd)
+        code, answers, chip_cmp, chip_cell, edges, samples = transient(vdd)
     finally:
         print(f"transient_s = {time.monotonic() - began:.1f}", flush=True)
     t_tgb, t_ch, tgb_edges, ch_edges = edges
@@ -306,16 +358,31 @@ def main():
     print(f"tgb_edges = {tgb_edges:.0f}")
     print(f"ch_edges = {ch_edges:.0f}")
     began = time.monotonic()
-    differences, levels, code_ref, ref_cmp, ref_cell = reference(vdd, temp, code)
+    pairs, levels, code_ref, ref_cmp, ref_cell = reference(vdd, temp, code)
+    differences = [dv for dv, _ in pairs]
     print(f"reference_s = {time.monotonic() - began:.1f}")
     if abs(chip_cmp - ref_cmp) > 1e-9 or abs(chip_cell - ref_cell) > 1e-9:
         raise ChipFailed(f"the decks drew different dies: cmp {chip_cmp} / {ref_cmp}, cell {chip_cell} / {ref_cell}")
 
-    errors, guard = compare(differences, levels, answers, code, code_ref)
-    for kind, k, distance in guard:
-        print(f"guard {kind} pair {k}: {distance:.2f} steps from its level")
+    errors, guard, misses = compare(differences, levels, answers, code, code_ref)
+    # every read: the transient's V1 - V2 at its sampling edge beside the array deck's
+    gaps = []
+    for kind in KINDS:
+        for k in range(die.PAIRS):
+            (dv, cm), (ref_dv, ref_cm) = samples[kind][k], pairs[k]
+            gaps.append(abs(dv - ref_dv))
+            print(f"bus {kind} pair {k}: v1-v2 {dv * 1e3:.4f} mV (reference {ref_dv * 1e3:.4f} mV), "
+                  f"level {cm * 1e3:.1f} mV (reference {ref_cm * 1e3:.1f} mV)")
+    print(f"dv_gap_mv = {max(gaps) * 1e3:.4f}")
+    for kind, k, read_at, distance in guard:
+        print(f"guard {kind} pair {k}: code {read_at}, {distance:.2f} steps from its level")
+    for kind, k, read_at, distance in misses:
+        print(f"miss {kind} pair {k}: code {read_at}, answer {int(answers[kind][k])}, reference v1-v2 "
+              f"{differences[k] * 1e3:.4f} mV against its level {levels[k][read_at] * 1e3:.4f} mV, "
+              f"{distance:.2f} steps, transient v1-v2 {samples[kind][k][0] * 1e3:.4f} mV")
     print(f"errors = {errors}")
     print(f"guard_band = {len(guard)}")
+    print(f"misses = {len(misses)}")
     print(f"code = {code}")
     print(f"code_ref = {code_ref}")
     # the trim bench's own code, at 27 C and 1.2 V at this process, beside the transient's

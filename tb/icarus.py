@@ -26,10 +26,8 @@ def main(arguments):
     if built.returncode != 0:
         sys.stderr.write(built.stdout + built.stderr)
         sys.exit(f"{bench}: iverilog failed")
-    try:
-        done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=where, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"{bench}: vvp ran past 10 minutes")
+    # bounded by the bench's own watchdog count of cycles, not by wall-clock time
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=where, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (where / f"{bench}.log").write_text(text)
     print(text, end="")

@@ -22,7 +22,6 @@ PAIRS = 32
 START = 2e-9
 HIGH = 50e-9
 EDGE = 150e-12
-RELTOL = ".option reltol=1e-3"
 TRIAL = re.compile(r"^\s*path\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
@@ -50,9 +49,7 @@ def deck(supply, temp=None):
              "* resp loaded by the logic's input",
              "xbresp resp_d resp vdd 0 sg13g2_buf_1",
              "* fl held high for the operating point, as after a decision: the buses start flushed",
-             f".ic v(xtop.fl)={supply}",
-             "* reltol 1e-3 gave the code and every answer of 1e-4 on tt die 1 in two thirds of the time",
-             RELTOL]
+             f".ic v(xtop.fl)={supply}"]
     for bit in range(latch.BITS):
         lines += [f"vt{bit} t{bit}src 0 dc 0", f"xrt{bit} t{bit}src t{bit} 0 rppd w=0.5u l=2u"]
     return "\n".join(lines) + "\n"
@@ -112,17 +109,9 @@ def parse(text):
 
 def run(supply, temp=None, name="path"):
     """Code that the die's own test path gives at (supply, temp), its trials and the latch's signature."""
-    body = deck(supply, temp) + control(supply, name)
-    title = "trim search through the test path"
-    try:
-        found, text = spice.run(name, body, title=title)
-    except spice.SimulationFailed as failure:
-        # at 1e-3 the step through a decision can sit at the maximum step (as in the whole-circuit
-        # transient); a deck that stops so runs once more at the header's 1e-4, a second stop fails
-        if "timestep too small" not in str(failure).lower():
-            raise
-        print(f"{name}: 'timestep too small' at reltol 1e-3; run again at the header's 1e-4")
-        found, text = spice.run(name + "_fine", body.replace(RELTOL + "\n", ""), title=title)
+    # the header's reltol 1e-4, the whole-circuit transient's: at 1e-3 fast die 1 sat on a code boundary
+    # and took 25 where the transient takes 26 (docs/failures.md)
+    found, text = spice.run(name, deck(supply, temp) + control(supply, name), title="trim search through the test path")
     signature, = spice.need(found, "sig_cmp", where=name)
     code, trials = parse(text)
     return code, trials, signature

@@ -98,18 +98,17 @@ def values(text):
     return found
 
 
-def run(name, body, title=None, minutes=30):
-    """Run a deck body (after head()) and return (values, log text). Any ngspice error raises."""
+def run(name, body, title=None):
+    """Run a deck body (after head()) and return (values, log text). Any ngspice error raises.
+
+    No wall-clock limit: a run ends by its own counts (the transient's length, ngspice's iteration
+    limits) or by the sign-off's, so a figure never depends on how loaded the machine is."""
     where = folder()
     deck = where / f"{name}.sp"
     deck.write_text(f"* {title or name}\n{body}\n.end\n")
     log = where / f"{name}.log"
-    try:
-        with log.open("w") as output:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=where, stdout=output, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationFailed(f"{deck}: ngspice ran past {minutes} minutes") from None
+    with log.open("w") as output:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=where, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     bad = FATAL.search(text)
     if done.returncode != 0 or bad:

@@ -26,8 +26,8 @@ def spread_differences():
 
 def test_ideal_answers_give_no_error():
     differences, levels = spread_differences(), flat_levels()
-    errors, guard = chip.compare(differences, levels, ideal_answers(differences, levels), CODE, CODE)
-    assert (errors, guard) == (0, [])
+    errors, guard, misses = chip.compare(differences, levels, ideal_answers(differences, levels), CODE, CODE)
+    assert (errors, guard, misses) == (0, [], [])
 
 
 def test_far_answer_counts_and_near_answer_is_only_listed():
@@ -37,10 +37,12 @@ def test_far_answer_counts_and_near_answer_is_only_listed():
     answers = ideal_answers(differences, levels)
     answers["read"][3] = not answers["read"][3]
     answers["read"][4] = not answers["read"][4]
-    errors, guard = chip.compare(differences, levels, answers, CODE, CODE)
+    errors, guard, misses = chip.compare(differences, levels, answers, CODE, CODE)
     assert errors == 1
-    assert [(kind, k) for kind, k, _ in guard] == [("read", 4)]
-    assert guard[0][2] == pytest.approx(0.48)
+    assert [(kind, k, code) for kind, k, code, _ in guard] == [("read", 4, CODE)]
+    assert guard[0][3] == pytest.approx(0.48)
+    assert [(kind, k, code) for kind, k, code, _ in misses] == [("read", 3, CODE)]
+    assert misses[0][3] == pytest.approx(1.52)
 
 
 def test_step_doubled_moves_the_guard_band():
@@ -51,7 +53,7 @@ def test_step_doubled_moves_the_guard_band():
         levels = flat_levels(step=step)
         answers = ideal_answers(differences, levels)
         answers["read"][3] = not answers["read"][3]
-        errors, _ = chip.compare(differences, levels, answers, CODE, CODE)
+        errors, _, _ = chip.compare(differences, levels, answers, CODE, CODE)
         assert errors == expected
 
 
@@ -63,14 +65,14 @@ def test_margin_reads_use_their_own_codes():
     assert (answers["plus"][0], answers["minus"][0]) == (False, True)
     swapped = {kind: list(values) for kind, values in answers.items()}
     swapped["plus"][0], swapped["minus"][0] = True, False
-    errors, _ = chip.compare(differences, levels, swapped, CODE, CODE)
+    errors, _, _ = chip.compare(differences, levels, swapped, CODE, CODE)
     assert errors == 2
 
 
 def test_swapped_sign_of_the_answers_is_caught():
     differences, levels = spread_differences(), flat_levels(offset=0.1e-3)
     answers = {kind: [not each for each in values] for kind, values in ideal_answers(differences, levels).items()}
-    errors, _ = chip.compare(differences, levels, answers, CODE, CODE)
+    errors, _, _ = chip.compare(differences, levels, answers, CODE, CODE)
     assert errors >= 90
 
 
@@ -86,7 +88,7 @@ def test_code_more_than_one_away_counts_in_both_orders(code, code_ref, expected)
     differences = [0.03 * (-1) ** k for k in range(32)]
     levels = [{each: (each - code) * STEP for each in (code - 7, code, code + 7)} for _ in range(32)]
     answers = ideal_answers(differences, levels, code)
-    errors, _ = chip.compare(differences, levels, answers, code, code_ref)
+    errors, _, _ = chip.compare(differences, levels, answers, code, code_ref)
     assert errors == expected
 
 
@@ -94,7 +96,7 @@ def test_codes_clamp_at_the_ends():
     levels = [{each: (each - 60) * STEP for each in (53, 60, 63)} for _ in range(32)]
     differences = [0.02] * 32
     answers = {kind: [True] * 32 for kind in chip.KINDS}
-    assert chip.compare(differences, levels, answers, 60, 60) == (0, [])
+    assert chip.compare(differences, levels, answers, 60, 60) == (0, [], [])
 
 
 def test_missing_input_fails():
@@ -209,3 +211,53 @@ def test_seed_base_garbled_or_no_single_seed_line_fails(tmp_path, monkeypatch, b
     monkeypatch.setenv("CHIP_SEED_BASE", base)
     with pytest.raises(chip.ChipFailed):
         chip.own_seed(2)
+
+
+def sample_log(order=("plus", "minus", "read"), lines=None):
+    """Sampling edges as the deck prints them: four trim edges with no line high, then each kind's 32 reads;
+    pair k's V1 - V2 is k mV in the plus reads, -k mV in minus and 2k mV in read."""
+    sign = {"plus": 1, "minus": -1, "read": 2}
+    rows, number = [], 0
+    for _ in range(4):
+        number += 1
+        rows.append(f"sample {number} {number * 1e-7:.4e} 1e-3 0.3 0 0")
+    for kind in order:
+        for k in range(32):
+            number += 1
+            rows.append(f"sample {number} {number * 1e-7:.4e} {sign[kind] * k * 1e-3:.4e} 0.4 {k} 1")
+    return "\n".join(lines if lines is not None else rows) + "\n"
+
+
+def test_samples_parse_in_the_hosts_order():
+    samples = chip.parse_samples(sample_log())
+    assert samples["plus"][5] == pytest.approx((5e-3, 0.4))
+    assert samples["minus"][5] == pytest.approx((-5e-3, 0.4))
+    assert samples["read"][31] == pytest.approx((62e-3, 0.4))
+
+
+def test_samples_missing_repeated_or_garbled_fail():
+    rows = sample_log().splitlines()
+    for broken in (rows[:-1], rows + [rows[-1]], rows[:10] + ["sample 11 1e-6 x 0.4 3 1"] + rows[11:],
+                   rows[:10] + ["sample 11 1e-6 1e-3 0.4 3 2"] + rows[11:], []):
+        with pytest.raises(chip.ChipFailed):
+            chip.parse_samples("\n".join(broken) + "\n")
+
+
+def test_sample_measures_read_the_buses_at_each_falling_edge(tmp_path):
+    # v1 - v2 ramps 1 mV a ns from 0; clk falls through 0.9 * 1.2 V at 50.01 and 150.01 ns; ch3 is high
+    # through the first edge, ch7 through the second
+    lines = ["* samples", ".subckt top", "vb1 v1 0 pwl(0 0.4 300n 0.7)", "vb2 v2 0 0.4",
+             "vc3 ch3 0 pwl(0 0 10n 0 10.1n 1.2 51n 1.2 51.1n 0)", "vc7 ch7 0 pwl(0 0 110n 0 110.1n 1.2 151n 1.2 151.1n 0)"]
+    lines += [f"vc{k} ch{k} 0 0" for k in range(32) if k not in (3, 7)]
+    lines += [".ends", "xtop top", "vclk clk 0 pulse(0 1.2 0 0.1n 0.1n 49.9n 100n)", ".control",
+              "tran 10p 200n"] + chip.sample_measures(1.2) + [".endc", ".end"]
+    deck = tmp_path / "samples.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0 and not chip.spice.FATAL.search(done.stdout + done.stderr), done.stdout + done.stderr
+    edges = [[float(word) for word in row] for row in chip.SAMPLE_LINE.findall(done.stdout)]
+    assert [round(row[4]) for row in edges] == [3, 7]
+    assert [round(row[5]) for row in edges] == [1, 1]
+    assert edges[0][2] == pytest.approx(50.01e-3, abs=0.02e-3)
+    assert edges[1][2] == pytest.approx(150.01e-3, abs=0.02e-3)
+    assert edges[0][3] == pytest.approx(0.4 + 50.01e-3 / 2, abs=0.02e-3)
