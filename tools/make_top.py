@@ -212,7 +212,7 @@ lines.append(f"vtest stest 0 {selects('test')}")
 start(lines)
 lines.append("")
 lines.append(".control")
-lines.append("save v(vdd) v(clk) v(xtop.clkd) v(xtop.ch0) v(xtop.chr) v(xtop.tgb) v(xtop.xdly.idle)")
+lines.append("save v(vdd) v(clk) v(xtop.clkd) v(xtop.fl) v(xtop.ch0) v(xtop.chr) v(xtop.tgb) v(xtop.xdly.idle)")
 stop = 100 * len(cases)
 lines.append(f"tran 0.02n {stop}n 0 0.1n")
 lines.append("let half = v(vdd)[2] / 2")
@@ -246,11 +246,12 @@ lines.append("let t_tail_edge_ns = min(" + ", ".join(f"{name}_edge_ns" for name 
 for name in figures[2:]:
     lines.append(f"let t_tail_edge_ns = min(t_tail_edge_ns, {name}_edge_ns)")
 lines.append("let idle_held_mv = 1000 * max(read_late_held, test_late_held)")
-# clkd's rise after clk's rise in the last cycle: the reset as fl falls
-last = 20 + 100 * (len(cases) - 1)
-lines.append(f"meas tran reset_pin when v(clk)=$&half rise=1 td={last - 5}n")
-lines.append(f"meas tran reset_clkd when v(xtop.clkd)=$&half rise=1 td={last - 5}n")
-lines.append("let reset_ns = 1e9 * (reset_clkd - reset_pin)")
+# the reset in the low phase before the last clk rise (a read): clkd's rise after fl's rise, once fl
+# holds the buses (dr-30); the last low phase leaves too little of the run for a slow decision
+low = 70 + 100 * (len(cases) - 2)
+lines.append(f"meas tran reset_fl when v(xtop.fl)=$&half rise=1 td={low - 5}n")
+lines.append("meas tran reset_clkd when v(xtop.clkd)=$&half rise=1 td=$&reset_fl")
+lines.append("let reset_ns = 1e9 * (reset_clkd - reset_fl)")
 lines.append("print t_line_fire_ns t_tail_edge_ns " + " ".join(f"{name}_ns" for name in figures) + " "
              + " ".join(f"{name}_pin_ns" for name in figures) + " idle_held_mv reset_ns")
 lines.append(".endc")
