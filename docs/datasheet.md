@@ -6,11 +6,15 @@ stages in series from CH, so its output charges the bus (V1 for cell A, V2 for c
 minus two thresholds, largely in subthreshold. On the falling clock edge the PMOS-input StrongARM
 latch compares V1 − V2 with its threshold, CH falls so that the buses float through the decision,
 and the flush line (FL) rises once an output of the latch has switched and discharges both buses
-within a nanosecond. The latch's clock comes from `clk_dly`, which watches the lines themselves: a
-clock-gated wide NOR with one small tap at the far end of every CH line, on CHR and on the test
-gates' control, so clkd follows clk's rise within 0.2 ns (the latch resets while FL still holds the
-buses) and falls only once clk is low and every line is off, whatever the delay of the logic or its
-routing. The latch fires 0.97 to 3.3 ns after the last line has fallen at every corner of process
+within a nanosecond. FL is held by a latch of its own in `fl_drv` from that decision until the next
+rising clock edge. The latch's clock comes from `clk_dly`, which watches the lines themselves: a
+clock-gated wide NOR with one small tap at the far end of every CH line, on CHR, on the test gates'
+control and on FL. clkd falls only once clk is low and every line is off, whatever the delay of the
+logic or its routing, and rises again (the latch's reset) once FL has passed the flush devices'
+threshold at the array's far end, so the input pair's channel charge drains onto buses that the
+flush devices hold at ground. At the rising clock edge FL falls and nothing in the latch moves, and
+the buses start from FL's own kick. A latch that never decides sets no FL and is reset by clk's rise.
+The latch fires 0.97 to 3.3 ns after the last line has fallen at every corner of process
 and temperature, with the logic's outputs on time or 1 ns late. The SR latch holds the answer, and
 the controller registers it at the next rising edge. A decision 2 mV from the threshold takes 5 to
 11 ns from clkd's fall at the array's level, at tt, ss, ff and the kit's fs and sf corners.
@@ -46,7 +50,7 @@ A read takes two clock cycles of puf_ctrl and one evaluation of the array:
 | cycle | clk high (evaluation) | clk falling edge | clk low |
 |---|---|---|---|
 | 1 | `chal` is registered as `sel` on the falling edge before | | |
-| 2 | CH[k] = sel & clk rises, FL falls, V1 and V2 charge from the flushed level | CH falls, and the latch fires 1.0 to 3.3 ns after it, through clk_dly, on floating buses | the SR latch holds `resp`; FL rises within 1 ns of the decision and flushes both buses |
+| 2 | CH[k] = sel & clk rises, FL falls, V1 and V2 charge from the flushed level; the latch has been in reset since the flush | CH falls, and the latch fires after it, through clk_dly, on floating buses | the SR latch holds `resp`; FL rises within 1 ns of the decision and flushes both buses, and the latch resets once FL is high |
 | 3 | `resp_q` is registered on the rising edge | | |
 
 The trim search runs in test mode: every cycle CHR evaluates instead of a CH line, both buses follow

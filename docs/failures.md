@@ -388,3 +388,36 @@ median step there is 96 ps and no step carries more than 0.31 V of an edge; the 
 1e-4 with the 0.4 ns cap, at about 1.6 times the cost. Dies 1 and 2 at tt then ran to their ends,
 and dies of seeds 101 and 102 at fast had run to theirs at 1e-3 (hand runs of 2026-12-25); the fast
 stop at 9.8 µs of an earlier die was not reproduced, since its seed was not recorded.
+
+## The latch's reset kicked both buses below ground at the start of every read
+FL fell with clk's rise itself, 0.03 to 0.1 ns before clkd rose, so the latch reset on floating
+buses: as the tail turned off, the input pair's channel charge pulled both buses to −0.41 to
+−0.56 V within a nanosecond (−0.5 V at tt), the idle cells and the flush devices conducted into
+them, and the selected CH stalled near 0.55 V while its cells recharged the bus. The array, settle
+and reference decks hold the latch in reset and never saw it. Releasing FL on the outputs' reset
+would still have raced the pair's drain, which takes about 2 ns through the pair itself. FL is now
+held by a latch of its own in `fl_drv` (FL = NOR(clk, x), x = NOR(outp, outn, FL)), set by the
+decision and cleared by clk's rise, and `clk_dly` resets the latch once FL, tapped at the array's
+far end by an hv device like the flush devices, has passed their threshold. The kick bench
+(`tb/kick.py`, row kick) compares the macro with a deck of the same die whose latch is held in reset
+and whose fl_drv replays the running decisions: the latch now adds −0.8 to −1.8 mV to a bus's
+excursion at tt, slow, fast and the kit's fs (85 °C, 1.32 V) and sf (−25 °C, 1.08 V) corners
+(`signoff sim signoff/sawgrass.toml kick`, nominal die, 2026-12-25). What remains is FL's own kick
+through the flush devices' gate charge, −137 to −186 mV, deepest at fast.
+
+## The reference search sat on a code boundary at its looser tolerance
+The search through the test path ran at reltol 1e-3 and the whole-circuit transient at 1e-4. Fast
+die 1 sits on a code boundary: the search gave 25 at 1e-3 and 26 at 1e-4, V1 − V2 at the sampling
+edge being +0.103 mV in both, so the tolerance decided the reference code. The search now runs at
+the header's 1e-4, as the transient does, for about half as much time again (31 s a search at
+fast). After the change of the latch's reset both fast dies give 26 at 27 °C and 1.2 V
+(`signoff sim signoff/sawgrass.toml trim --corner fast --samples 2 --at temp=27 --at vdd=1.2`,
+2026-12-25).
+
+## A run was stopped by the clock on the wall
+`tb/spice.py` stopped every ngspice run after 30 minutes (the whole-circuit transient after 90),
+and the Icarus and model runs did the same, so a figure depended on how loaded the machine was: two
+enrolment dies of another seed, run at the lowest priority beside a sign-off run, were stopped at 30
+minutes at slow and fast with no value. Runs now end by their own counts (the transient's length,
+ngspice's iteration limits, a testbench's watchdog in simulated time), and the long benches' limit
+in `signoff/sawgrass.toml` is CI's own two hours; a run that stops or fails is still a failure.
