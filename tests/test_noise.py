@@ -350,3 +350,18 @@ def test_core_reads_an_extraction_either_way_round():
     assert "x3 xlatch_tail inp d_x3 vdd sg13_lv_pmos" in text
     assert "x5 p xlatch_dp d_x5 vdd sg13_lv_pmos" in text
     assert "cw0 inp vss 1e-15" in text
+
+
+def test_capacitance_drives_one_bus_at_a_time():
+    script = noise.Script(noise.Core(LATCH), 1.2, bus="caps")
+    assert not any("sig_cell" in line for line in script.lines)
+    script.capacitance(3, 0.41)
+    lines = script.lines[script.lines.index("save v(inp) v(inn) i(vqp) i(vqn)"):]
+    omega = 2 * math.pi * noise.CAP_FREQ
+    p = lines.index("alter vinp acmag = 1")
+    assert lines[p + 1] == "alter vinn acmag = 0" and lines[p + 2].startswith("ac lin 1 ")
+    assert lines[p + 3] == f"let cb = imag(i(vqp) / v(inp)) / {omega:.6e}" and lines[p + 4] == "echo cbus 3 p $&cb"
+    n = lines.index("alter vinn acmag = 1")
+    assert lines[n + 3].startswith("let cb = imag(i(vqn) / v(inn))") and lines[n + 4] == "echo cbus 3 n $&cb"
+    assert lines[-3:] == ["alter vinp acmag = 1", "alter vinn acmag = 0", "delete all"]
+    assert any("sig_cell" in line for line in noise.Script(noise.Core(LATCH), 1.2).lines)
