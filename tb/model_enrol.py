@@ -25,8 +25,7 @@ def parse(text, dies):
 def main():
     paths = model_params.write_grid(GRID, decisions=True)
     plusargs = [f"+params{index}={path}" for index, path in enumerate(paths)]
-    text = model_params.run_model("model_enrol_tb", plusargs + [f"+dies={model_params.DIES}", f"+seed={model_params.SEED}", f"+enrol={ENROL}"],
-                                  minutes=120)
+    text = model_params.run_model("model_enrol_tb", plusargs + [f"+dies={model_params.DIES}", f"+seed={model_params.SEED}", f"+enrol={ENROL}"])
     dies = parse(text, model_params.DIES)
     masked = [100.0 * count / PAIRS for _, count, _ in dies]
     flips = [count for _, _, count in dies]
