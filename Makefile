@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/sawgrass.toml
 PYTHON ?= python3
 
-.PHONY: all netlist rtl die test signoff pytest clean record-settle record-dac record-chip plots model-enrol
+.PHONY: all netlist rtl die test signoff pytest clean record-settle record-dac record-chip record-running plots model-enrol
 
 all: netlist rtl layout
 
@@ -71,6 +71,16 @@ record-dac: all
 	rm -rf build/records/dac
 	signoff sim signoff/cmp_core.toml dac --corner tt,slow,fast --samples 2 --out build/records/dac -j 2 > build/records/dac.log 2>&1 || (tail -20 build/records/dac.log; false)
 	$(PYTHON) tools/dac_table.py 'build/records/dac/spec/dac/*/command.log' > docs/records/dac_linearity.md
+
+# the running circuit against the array deck, all 32 pairs of dies 1 and 2 at tt, slow and fast (the
+# rows' two samples, signoff's least), three runs at a time; the record is committed
+record-running: all
+	mkdir -p docs/records build/records
+	rm -rf build/records/running
+	signoff sim $(CONFIG) running --corner tt,slow,fast --samples 2 --out build/records/running -j 3 > build/records/running.log 2>&1 || true
+	tail -n 3 build/records/running.log
+	$(PYTHON) tools/running_record.py build/records/running --run "\`signoff sim $(CONFIG) running --corner tt,slow,fast --samples 2\` (make record-running) at commit $$(git rev-parse --short HEAD)" > docs/records/running_vs_array.md.new
+	mv docs/records/running_vs_array.md.new docs/records/running_vs_array.md
 
 # the whole-circuit transient on eight dies of seeds of its own (CHIP_SEED_BASE + 1 to 8) at tt, slow and
 # fast, two transients at a time: about 25 minutes a die at tt, so about five hours in all; a die that

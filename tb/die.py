@@ -18,9 +18,10 @@ import spice  # noqa: E402
 PAIRS = 32
 # one cycle in test mode: a second moved the level by under 20 uV
 REPLICA_CYCLES = 1
-# 50 ns of evaluation as in operation; the latch is held in reset as the buses' load and a bench buffer
-# holds fl_drv's decision input high, so FL follows the clock's fall and the low phase is cut to 10 ns
-# (the buses are below 10 mV within 1 ns of FL rising at every corner, flush bench).
+# 50 ns of evaluation as in operation; the latch is held in reset as the buses' load. fl_drv gets a
+# decision replayed through kit buffers (DECIDE), so FL is set, held by its own latch and cleared by
+# clk's rise as in the circuit, and the low phase is cut to 10 ns (the buses are below 10 mV within 1 ns
+# of FL rising at every corner, flush bench).
 # Deciding in the deck cost five times the run time (up to 35 ns a decision at fast, 85 C, with a 0.5 ns
 # step); the flush after the real decision is shown by the flush bench and the whole-circuit transient
 PERIOD = 60e-9
@@ -28,6 +29,11 @@ HIGH = 50e-9
 START = 20e-9
 EDGE = 0.15e-9
 MARGIN = 7
+# the replayed decision: up 2 ns after the clock's fall, down 5 ns after it, once FL has risen (as the
+# latch's outputs fall when its reset follows FL); FL then holds itself until clk's rise
+DECIDE = (2e-9, 5e-9)
+# sel changes this long after the clock's fall, as the logic's registers do
+SEL_DELAY = 0.2e-9
 # V1 - V2 is taken as the clock starts to fall (90 % of the supply), before the latch's tail conducts: from
 # there on its kickback moves the buses, which the latch decks already see through the bus impedance
 SAMPLE = 0.9
@@ -36,6 +42,7 @@ READ = re.compile(r"^\s*read\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
 REPLICA = re.compile(r"^\s*replica\s+(\d+)\s+(\S+)\s*$", re.M)
 TEST = re.compile(r"^\s*test\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 UNFLUSHED = re.compile(r"^\s*unflushed\s+(\d+)\s+(\d+)\s*$", re.M)
+START_LINE = re.compile(r"^\s*start\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 class DieFailed(ValueError):
@@ -51,11 +58,28 @@ def _pulses(cycles, level="{vdd}", start_high=False):
     return "pwl(" + " ".join(points) + ")"
 
 
-def array_deck(conditions, pairs=PAIRS):
+def _selects(k, level="{vdd}"):
+    """PWL points of pair k's sel: set SEL_DELAY after the clock's fall before its read, cleared after the next."""
+    on = max(START + k * PERIOD - (PERIOD - HIGH), EDGE) + SEL_DELAY
+    off = START + k * PERIOD + HIGH + SEL_DELAY
+    return f"pwl(0 0 {on:.4e} 0 {on + EDGE:.4e} {level} {off:.4e} {level} {off + EDGE:.4e} 0)"
+
+
+def _decisions(falls, level="{vdd}"):
+    """PWL points of the replayed decision: a pulse DECIDE after each listed clock fall."""
+    points = ["0 0"]
+    for fall in falls:
+        up, down = fall + DECIDE[0], fall + DECIDE[1]
+        points += [f"{up:.4e} 0", f"{up + EDGE:.4e} {level}", f"{down:.4e} {level}", f"{down + EDGE:.4e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def array_deck(conditions, pairs=PAIRS, starts=False):
     """Deck body reading the first `pairs` pairs once at each (vdd, temp) in turn, on one mismatch draw.
 
     After the pairs, a cycle in test mode takes the replica level on both buses, V1 - V2 and each
-    bus against vrep at the sampling edge."""
+    bus against vrep at the sampling edge. With starts, each read's start too: the delay from the
+    selected CH's half rise to FL's fall (VDD/2) and each bus's least level in the 10 ns after clk's rise."""
     vdd = conditions[0][0]
     lines = [spice.head(["cmp_core", "puf_array", "ch_drv", "fl_drv"]),
              "* prefix of sawgrass_top",
@@ -65,23 +89,35 @@ def array_deck(conditions, pairs=PAIRS):
     lines += ["xchr chr_en chr vdd 0 ch_drv", "xfl clk decided lo fl vdd 0 fl_drv",
               "* supplies", f".param vread={vdd}", "vdd vdd 0 {vread}", "vdig vdig 0 {vread}",
               "* drive through kit buffers", "xblo lo 0 vdig 0 sg13g2_buf_1", "xbclkl clkl vdig vdig 0 sg13g2_buf_1",
-              "xbdecided decided vdig vdig 0 sg13g2_buf_1",
-              "xbclk clk sclk vdig 0 sg13g2_buf_1", "xbchr chr_en schr vdig 0 sg13g2_buf_1",
-              "xbtest test stest vdig 0 sg13g2_buf_1"]
-    replica = range(pairs, pairs + REPLICA_CYCLES)
+              "* fl_drv's decision input: a decision in each low phase, as outp (outn held low)",
+              "xbdecided decided sdecided vdig 0 sg13g2_buf_1",
+              "xbclk clk sclk vdig 0 sg13g2_buf_1", "xbtest test stest vdig 0 sg13g2_buf_1"]
     first = START + pairs * PERIOD - (PERIOD - HIGH) / 2
-    # a select line's driver is a 2 kohm poly resistor: 32 stdcell buffers would cost a third of the run
-    lines += [f"xren{k} sen{k} en{k} 0 rppd w=0.5u l=4u" for k in range(PAIRS)]
+    # ch_en = sel & clk and chr_en = test & clk: kit and2 cells on the clock net, each through a port's
+    # buffer, as the chip bench (tb/chip.py) and the running bench. with the select lines through 2 kohm
+    # poly resistors, timed with the clock's source, CH rose 0.16-0.19 ns earlier against FL's fall than in
+    # the running circuit (the and2 and the buffer), and the clock net without the 33 and2 inputs let FL
+    # fall faster, kicking the buses to -176 mV against -140 mV (running bench, tt, 2026-12-25)
+    lines += [f"xa{k} ena{k} sel{k} clk vdig 0 sg13g2_and2_1" for k in range(PAIRS)]
+    lines += ["xachr chra test clk vdig 0 sg13g2_and2_1"]
+    lines += [f"xbe{k} en{k} ena{k} vdig 0 sg13g2_buf_1" for k in range(PAIRS)]
+    lines += ["xbchr chr_en chra vdig 0 sg13g2_buf_1"]
+    # sel through a 2 kohm poly resistor: it changes in the low phase, its edge reaches no line
+    lines += [f"xrsel{k} ssel{k} sel{k} 0 rppd w=0.5u l=4u" for k in range(PAIRS)]
     # the clock starts high: with it low the operating point fails at slow (latch - fl - buses loop)
-    lines += ["vclk sclk 0 " + _pulses(range(pairs + REPLICA_CYCLES), "{vread}", start_high=True), "vchr schr 0 " + _pulses(replica, "{vread}"),
-              f"vtest stest 0 pwl(0 0 {first:.4e} 0 {first + EDGE:.4e} {{vread}})"]
-    lines += [f"ven{k} sen{k} 0 " + (_pulses([k], "{vread}") if k < pairs else "0") for k in range(PAIRS)]
+    lines += ["vclk sclk 0 " + _pulses(range(pairs + REPLICA_CYCLES), "{vread}", start_high=True),
+              f"vtest stest 0 pwl(0 0 {first:.4e} 0 {first + EDGE:.4e} {{vread}})",
+              "vdecided sdecided 0 " + _decisions([EDGE] + [START + k * PERIOD + HIGH for k in range(pairs + REPLICA_CYCLES)], "{vread}")]
+    lines += [f"vsel{k} ssel{k} 0 " + (_selects(k, "{vread}") if k < pairs else "0") for k in range(PAIRS)]
     lines += [f'.include "{spice.KIT_STDCELLS}"']
     stop = START + (pairs + REPLICA_CYCLES) * PERIOD
-    # reltol 1e-3 and a 1 ns step moved V1 - V2 by under 0.05 mV against 1e-4 and 0.5 ns, in a third of the time
-    # KLU gave the same reads to 1 uV in four fifths of the time
-    lines += [".option reltol=1e-3 klu"]
-    control = ["set noaskquit", "save v(v1) v(v2) v(clk) v(fl) v(xarray.vrep)", f"let sig = {CELL_SIGNATURE} * 1000", "echo sig_cell = $&sig"]
+    # reltol 1e-4, the header's: at 1e-3 V1 - V2 of the pairs near 100 mV sat 0.10 mV (tt) and 0.13 mV (slow)
+    # beyond the running circuit's, and CH rose 0.07 ns early against FL's fall, with a 1 ns or a 0.4 ns
+    # step alike; at 1e-4 the gaps were 0.04 mV and 0.045 ns at slow, in 1.7 times the run time (running
+    # bench, die 1, 2026-12-25). KLU gave the same reads to 1 uV in four fifths of the time
+    lines += [".option reltol=1e-4 klu"]
+    saved = "v(v1) v(v2) v(clk) v(fl) v(xarray.vrep)" + ("".join(f" v(ch{k})" for k in range(pairs)) if starts else "")
+    control = ["set noaskquit", f"save {saved}", f"let sig = {CELL_SIGNATURE} * 1000", "echo sig_cell = $&sig"]
     for index, (supply, temp) in enumerate(conditions):
         control += [f"alterparam vread = {supply}", "reset", f"option temp={temp}",
                     f"tran 0.05n {stop:.4e} 0 1n"]
@@ -90,6 +126,13 @@ def array_deck(conditions, pairs=PAIRS):
                         f"meas tran va{k} find v(v1) at=te{k}", f"meas tran vb{k} find v(v2) at=te{k}",
                         f"let dv = va{k} - vb{k}", f"let cm = (va{k} + vb{k}) / 2",
                         f"echo read {index} {k} $&dv $&cm"]
+            if starts:
+                rise = START + k * PERIOD
+                control += [f"meas tran tc{k} when v(ch{k})={supply / 2:.4g} rise=1",
+                            f"meas tran tf{k} when v(fl)={supply / 2:.4g} fall=1 from={rise - 1e-9:.4e}",
+                            f"meas tran na{k} min v(v1) from={rise:.4e} to={rise + 10e-9:.4e}",
+                            f"meas tran nb{k} min v(v2) from={rise:.4e} to={rise + 10e-9:.4e}",
+                            f"let dl = tf{k} - tc{k}", f"echo start {index} {k} $&dl $&na{k} $&nb{k}"]
         # a cycle without a flush would leave the next read on charged buses
         for k in range(pairs + REPLICA_CYCLES):
             fall = START + k * PERIOD + HIGH
@@ -168,17 +211,41 @@ def print_test(levels, conditions):
         print(f"{figure} = {1e3 * worst:.4f}")
 
 
-def read_array(conditions, name="array"):
-    """Pair differences and common modes, replica levels and the array's signature.
+def parse_starts(text, conditions):
+    """{condition index: [(CH-to-FL delay, least V1, least V2)] * PAIRS}; every pair once, else a failure."""
+    found = {}
+    for index, pair, *values in START_LINE.findall(text):
+        try:
+            triple = tuple(float(value) for value in values)
+        except ValueError:
+            raise DieFailed(f"garbled start of pair {pair}: {' '.join(values)}") from None
+        slot = found.setdefault(int(index), {})
+        if int(pair) in slot:
+            raise DieFailed(f"start of pair {pair} twice at condition {index}")
+        slot[int(pair)] = triple
+    starts = {}
+    for index in range(len(conditions)):
+        slot = found.get(index, {})
+        if sorted(slot) != list(range(PAIRS)):
+            raise DieFailed(f"condition {conditions[index]}: {PAIRS - len(slot)} starts missing")
+        starts[index] = [slot[k] for k in range(PAIRS)]
+    return starts
+
+
+def read_array(conditions, name="array", starts=False):
+    """Pair differences and common modes, replica levels and the array's signature; with starts, also
+    each read's start (parse_starts) as a fourth item.
 
     Prints the test-mode levels (V1 - V2 and each bus against vrep) of every condition."""
-    found, text = spice.run(name, array_deck(conditions))
+    found, text = spice.run(name, array_deck(conditions, starts=starts))
     signature, = spice.need(found, "sig_cell", where=name)
     drawn = set(re.findall(r"(?m)^\s*signature\s+\d+\s+(\S+)\s*$", text))
     if len(drawn) != 1 or abs(float(drawn.pop()) - signature) > 1e-9:
         raise DieFailed(f"{name}: the mismatch draw changed between conditions")
     reads, replicas = parse_reads(text, conditions)
     print_test(parse_test(text, conditions), conditions)
+    if starts:
+        return reads, replicas, signature, parse_starts(text, conditions)
     return reads, replicas, signature
 
 

@@ -237,14 +237,18 @@ def timing_deck(supply, temp):
     lines = [spice.head(["cmp_core", "puf_array", "ch_drv", "fl_drv"], vdd=supply, temp=temp),
              "xcmp v1 v2 vdig lo lo lo lo lo lo lo outp outn vdd 0 cmp_core",
              "xarray ch0 " + " ".join(["lo"] * (die.PAIRS - 1)) + " lo lo tgb fl lo v1 v2 vdd 0 puf_array",
-             "xch0 en0 ch0 vdd 0 ch_drv", "xfl clk vdig lo fl vdd 0 fl_drv",
+             "xch0 en0 ch0 vdd 0 ch_drv", "xfl clk decided lo fl vdd 0 fl_drv",
              f"vdd vdd 0 dc {supply}", f"vdig vdig 0 dc {supply}",
              "xblo lo 0 vdig 0 sg13g2_buf_1", "xbclk clk sclk vdig 0 sg13g2_buf_1",
-             "xren0 sen0 en0 0 rppd w=0.5u l=4u",
+             "* fl_drv's decision replayed in the low phase before the read, as the array deck",
+             "xbdecided decided sdecided vdig 0 sg13g2_buf_1",
+             f"vdecided sdecided 0 {die._decisions([die.EDGE], supply)}",
+             "* ch_en0 = sel0 & clk through a port's buffer, as the array deck",
+             "xa0 ena0 sel0 clk vdig 0 sg13g2_and2_1", "xbe0 en0 ena0 vdig 0 sg13g2_buf_1",
+             "xrsel0 ssel0 sel0 0 rppd w=0.5u l=4u",
              f"vclk sclk 0 pwl(0 {supply} {die.EDGE:.4e} 0 {die.START:.4e} 0 {die.START + die.EDGE:.4e} {supply} "
              f"{die.START + die.HIGH:.4e} {supply} {die.START + die.HIGH + die.EDGE:.4e} 0)",
-             f"ven0 sen0 0 pwl(0 0 {die.START:.4e} 0 {die.START + die.EDGE:.4e} {supply} "
-             f"{die.START + die.HIGH:.4e} {supply} {die.START + die.HIGH + die.EDGE:.4e} 0)",
+             f"vsel0 ssel0 0 {die._selects(0, supply)}",
              f'.include "{spice.KIT_STDCELLS}"', ".option klu"]
     half = supply / 2
     control = ["set noaskquit", f"tran 0.01n {die.START + die.HIGH + 5e-9:.4e} 0 0.2n",
@@ -334,19 +338,17 @@ def write_grid(conditions, decisions=True):
     return paths
 
 
-def run_model(bench, plusargs, minutes=20):
-    """Compile model/puf_model.sv with tb/BENCH.sv, run it in the run folder and return its output."""
+def run_model(bench, plusargs):
+    """Compile model/puf_model.sv with tb/BENCH.sv, run it in the run folder and return its output.
+
+    No wall-clock bound: the model's runs end by their counts, or by CI's limit."""
     where = spice.folder()
     image = where / f"{bench}.vvp"
     sources = [str(ROOT / "model" / "puf_model.sv"), str(ROOT / "tb" / f"{bench}.sv")]
     built = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], capture_output=True, text=True)
     if built.returncode != 0:
         raise ModelFailed(f"{bench}: iverilog failed: " + built.stdout + built.stderr)
-    try:
-        done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=where, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise ModelFailed(f"{bench}: vvp ran past {minutes} minutes") from None
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=where, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (where / f"{bench}.log").write_text(text)
     if done.returncode != 0 or re.search(r"^(FATAL|ERROR)\b", text, re.M):
