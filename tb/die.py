@@ -111,16 +111,19 @@ def array_deck(conditions, pairs=PAIRS, starts=False):
     lines += [f"vsel{k} ssel{k} 0 " + (_selects(k, "{vread}") if k < pairs else "0") for k in range(PAIRS)]
     lines += [f'.include "{spice.KIT_STDCELLS}"']
     stop = START + (pairs + REPLICA_CYCLES) * PERIOD
-    # reltol 1e-4, the header's: at 1e-3 V1 - V2 of the pairs near 100 mV sat 0.10 mV (tt) and 0.13 mV (slow)
-    # beyond the running circuit's, and CH rose 0.07 ns early against FL's fall, with a 1 ns or a 0.4 ns
-    # step alike; at 1e-4 the gaps were 0.04 mV and 0.045 ns at slow, in 1.7 times the run time (running
-    # bench, die 1, 2026-12-25). KLU gave the same reads to 1 uV in four fifths of the time
+    # reltol 1e-4, the header's, and a 0.4 ns cap, as the running deck: against the running circuit (die 1)
+    # the largest gap of V1 - V2 was 0.10 mV at tt and 0.10-0.13 mV at slow at 1e-3 with a 1 ns or 0.4 ns
+    # cap, 0.11 mV (tt) and 0.04 mV (slow) at 1e-4 and 1 ns, 0.004 mV (tt) and 0.13 mV (slow) at 1e-4 and
+    # 0.4 ns, always on the pairs near 100 mV: a scatter of about 0.1 % between time steps, not converged.
+    # CH's rise against FL's fall, mean of 32 reads, came 0.07 ns early at 1e-3 and within 0.045 ns at
+    # 1e-4. 1e-4 and 0.4 ns cost 2.3 times the run time of 1e-3 and 1 ns (hand runs, 2026-12-25).
+    # KLU gave the same reads to 1 uV in four fifths of the time
     lines += [".option reltol=1e-4 klu"]
     saved = "v(v1) v(v2) v(clk) v(fl) v(xarray.vrep)" + ("".join(f" v(ch{k})" for k in range(pairs)) if starts else "")
     control = ["set noaskquit", f"save {saved}", f"let sig = {CELL_SIGNATURE} * 1000", "echo sig_cell = $&sig"]
     for index, (supply, temp) in enumerate(conditions):
         control += [f"alterparam vread = {supply}", "reset", f"option temp={temp}",
-                    f"tran 0.05n {stop:.4e} 0 1n"]
+                    f"tran 0.05n {stop:.4e} 0 0.4n"]
         for k in range(pairs):
             control += [f"meas tran te{k} when v(clk)={SAMPLE * supply:.4g} fall=1 from={START + k * PERIOD:.4e}",
                         f"meas tran va{k} find v(v1) at=te{k}", f"meas tran vb{k} find v(v2) at=te{k}",

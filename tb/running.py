@@ -140,9 +140,14 @@ def main():
     began = time.monotonic()
     reads, _, signature_array, starts = die.read_array([(vdd, temp)], name="array", starts=True)
     print(f"array_s = {time.monotonic() - began:.1f}", flush=True)
+    report(running, reads[0], starts[0], signature_run, signature_array)
+
+
+def report(running, reads, starts, signature_run, signature_array):
+    """Print each pair's two reads and starts, then the figures; the same die in both decks, else a failure."""
     if abs(signature_run - signature_array) > 1e-9:
         raise RunningFailed(f"different dies: signature {signature_run} running, {signature_array} array")
-    array = [(dv, delay, low1, low2) for (dv, _), (delay, low1, low2) in zip(reads[0], starts[0])]
+    array = [(dv, delay, low1, low2) for (dv, _), (delay, low1, low2) in zip(reads, starts)]
     print(f"sig_cell = {signature_run:.6f}")
     print("pair  running dv (mV)  array dv (mV)  gap (mV)  ch-fl running (ns)  ch-fl array (ns)  "
           "v1 min running/array (mV)  v2 min running/array (mV)")
