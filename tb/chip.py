@@ -32,7 +32,7 @@ TRIM = (1.2, 27.0)
 KINDS = ("plus", "minus", "read")
 SHIFTS = {"plus": die.MARGIN, "minus": -die.MARGIN, "read": 0}
 HOST = re.compile(r"^\s*host\s+(.*?)\s*$", re.M)
-SAMPLE_LINE = re.compile(r"^\s*sample\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+SAMPLE_LINE = re.compile(r"^\s*sample\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?\s*$", re.M)
 SIG_CELL = "@n.xtop." + die.CELL_SIGNATURE[len("@n."):]
 SOURCES = ["rtl/trim_fsm.sv", "rtl/puf_ctrl.sv", "tb/chip_host.sv"]
 # the logic's outputs a few ps after the clock edge that the analog blocks see (dr-20)
@@ -122,31 +122,43 @@ def compare(differences, levels, answers, code, code_ref):
 
 
 def parse_samples(text):
-    """{kind: [32 x (V1 - V2, common mode)]} of the transient at each read's sampling edge.
+    """{kind: [32 x (V1 - V2, common mode, CH-to-FL delay)]} of the transient at each read's sampling edge.
 
     The deck prints every sampling edge with the CH lines then high; an edge with exactly one line high
-    is a read of that pair, and each pair is read three times, in the host's order (plus, minus, read).
-    Anything missing, repeated or garbled fails."""
+    is a read of that pair, with its start's delay, and each pair is read three times, in the host's order
+    (plus, minus, read). Anything missing, repeated or garbled fails."""
     reads = {k: [] for k in range(die.PAIRS)}
     edges = SAMPLE_LINE.findall(text)
     if not edges:
         raise ChipFailed("chip: no sampling edge printed")
-    for number, at, dv, cm, line, count in edges:
+    for number, at, dv, cm, line, count, delay in edges:
         try:
             dv, cm, line, count = float(dv), float(cm), float(line), float(count)
+            delay = float(delay) if delay else None
         except ValueError:
             raise ChipFailed(f"chip: garbled sampling edge {number}") from None
         if round(count) == 1:
             pair = round(line)
-            if pair not in reads:
-                raise ChipFailed(f"chip: sampling edge {number} on line {line}")
-            reads[pair].append((dv, cm))
+            if pair not in reads or delay is None:
+                raise ChipFailed(f"chip: sampling edge {number} on line {line} without its start")
+            reads[pair].append((dv, cm, delay))
         elif round(count) > 1:
             raise ChipFailed(f"chip: {count:.0f} lines high at sampling edge {number}")
     for k, found in reads.items():
         if len(found) != len(KINDS):
             raise ChipFailed(f"chip: pair {k} read {len(found)} times, not {len(KINDS)}")
     return {kind: [reads[k][index] for k in range(die.PAIRS)] for index, kind in enumerate(KINDS)}
+
+
+def start_gap(samples, starts):
+    """|mean CH-to-FL delay of the transient's 32 reads - the array deck's| and the two means.
+
+    A read's delay scatters with the time step (up to 0.2 ns at slow), the circuit does not: the means."""
+    if len(samples) != die.PAIRS or len(starts) != die.PAIRS:
+        raise ChipFailed("start_gap: not one start a pair")
+    mine = sum(delay for _, _, delay in samples) / die.PAIRS
+    theirs = sum(delay for delay, _, _ in starts) / die.PAIRS
+    return abs(mine - theirs), mine, theirs
 
 
 def build_host(where):
@@ -201,7 +213,7 @@ def transient_deck(vdd, vvp):
     # the latch's decision (median 500 ps at a 0.5 ns cap, an output buffer's whole edge in one step), so
     # the cap alone decided whether a decision went through ('timestep too small' on tt die 2 at 0.5 ns)
     # no KLU here: with it one of twelve transients stopped with 'timestep too small' mid-decision
-    control = ["set noaskquit", "save v(clk) v(xtop.v1) v(xtop.v2) " + " ".join(f"v({node})" for node in EDGE_NODES),
+    control = ["set noaskquit", "save v(clk) v(xtop.v1) v(xtop.v2) v(xtop.fl) " + " ".join(f"v({node})" for node in EDGE_NODES),
                f"let sig = {latch.signature('xtop.xcmp')} * 1000", "echo sig_cmp = $&sig",
                f"let sig = {SIG_CELL} * 1000", "echo sig_cell = $&sig",
                # at 1e-4 the error control sets the step through a decision (median 96 ps); the cap stays 0.4 ns
@@ -213,12 +225,16 @@ def transient_deck(vdd, vvp):
 
 def sample_measures(vdd):
     """Control lines that print, at every sampling edge (clk falling through die.SAMPLE of the supply),
-    V1 - V2, the buses' mean, and the index and count of the CH lines then above VDD/2."""
+    V1 - V2, the buses' mean, and the index and count of the CH lines then above VDD/2; at a read (one line
+    high) also the delay from that CH's half rise to FL's fall at VDD/2 in the 25 ns from 55 ns before the
+    edge, which holds the clock's rise (negative: FL falls first). A read whose FL did not fall there
+    stops the run."""
     half = vdd / 2
     selected = " + ".join(f"(v(xtop.ch{k}) gt {half:.6g}) * {k}" for k in range(die.PAIRS))
     count = " + ".join(f"(v(xtop.ch{k}) gt {half:.6g})" for k in range(die.PAIRS))
+    lines_sum = " + ".join(f"v(xtop.ch{k})" for k in range(die.PAIRS))
     level = die.SAMPLE * vdd
-    return [f"let s_line = {selected}", f"let s_count = {count}",
+    return [f"let s_line = {selected}", f"let s_count = {count}", f"let s_up = {lines_sum}",
             "let s_dv = v(xtop.v1) - v(xtop.v2)", "let s_cm = (v(xtop.v1) + v(xtop.v2)) / 2",
             f"let s_low = v(clk) lt {level:.6g}", "let n = length(s_low)",
             "let s_falls = floor(mean(s_low[1,n-1] gt s_low[0,n-2]) * (n - 1) + 0.5)",
@@ -227,7 +243,15 @@ def sample_measures(vdd):
             f"meas tran s_at when v(clk)={level:.6g} fall=$&k",
             "meas tran s_a find s_dv at=$&s_at", "meas tran s_b find s_cm at=$&s_at",
             "meas tran s_c find s_line at=$&s_at", "meas tran s_d find s_count at=$&s_at",
-            "echo sample $&k $&s_at $&s_a $&s_b $&s_c $&s_d", "end"]
+            "if s_d gt 0.5 and s_d lt 1.5",
+            "let s_from = s_at - 55e-9", "let s_to = s_at - 30e-9",
+            f"meas tran s_r when s_up={half:.6g} rise=1 from=$&s_from to=$&s_to",
+            f"meas tran s_f when v(xtop.fl)={half:.6g} fall=1 from=$&s_from to=$&s_to",
+            "let s_e = s_f - s_r",
+            "echo sample $&k $&s_at $&s_a $&s_b $&s_c $&s_d $&s_e",
+            "else",
+            "echo sample $&k $&s_at $&s_a $&s_b $&s_c $&s_d",
+            "end", "end"]
 
 
 def edge_measures(vdd):
@@ -291,7 +315,7 @@ def transient(vdd):
 
 def reference(vdd, temp, code):
     """Pair differences, thresholds at code and code +- 7, combined trim code and signatures at this condition."""
-    reads, replicas, signature_cell = die.read_array([(vdd, temp)], name="array")
+    reads, replicas, signature_cell, starts = die.read_array([(vdd, temp)], name="array", starts=True)
     pairs, replica = reads[0], replicas[0]
     codes = sorted({clamp(code + shift) for shift in SHIFTS.values()})
     modes = die.modes(pairs)
@@ -315,7 +339,7 @@ def reference(vdd, temp, code):
     if abs(spice.need(found, "sig_cmp", where="levels")[0] - signature_cmp) > 1e-9:
         raise ChipFailed("the search and the thresholds drew different latches")
     levels = [{each: die.threshold_at(trials, names, each, modes, cm) for each in codes} for _, cm in pairs]
-    return pairs, levels, code_ref, signature_cmp, signature_cell
+    return pairs, starts[0], levels, code_ref, signature_cmp, signature_cell
 
 
 def own_seed(seed):
@@ -358,7 +382,7 @@ def main():
     print(f"tgb_edges = {tgb_edges:.0f}")
     print(f"ch_edges = {ch_edges:.0f}")
     began = time.monotonic()
-    pairs, levels, code_ref, ref_cmp, ref_cell = reference(vdd, temp, code)
+    pairs, starts, levels, code_ref, ref_cmp, ref_cell = reference(vdd, temp, code)
     differences = [dv for dv, _ in pairs]
     print(f"reference_s = {time.monotonic() - began:.1f}")
     if abs(chip_cmp - ref_cmp) > 1e-9 or abs(chip_cell - ref_cell) > 1e-9:
@@ -369,11 +393,16 @@ def main():
     gaps = []
     for kind in KINDS:
         for k in range(die.PAIRS):
-            (dv, cm), (ref_dv, ref_cm) = samples[kind][k], pairs[k]
+            (dv, cm, _), (ref_dv, ref_cm) = samples[kind][k], pairs[k]
             gaps.append(abs(dv - ref_dv))
             print(f"bus {kind} pair {k}: v1-v2 {dv * 1e3:.4f} mV (reference {ref_dv * 1e3:.4f} mV), "
                   f"level {cm * 1e3:.1f} mV (reference {ref_cm * 1e3:.1f} mV)")
     print(f"dv_gap_mv = {max(gaps) * 1e3:.4f}")
+    # the start of each read, CH's half rise to FL's fall: the transient's reads against the array deck's
+    fl_gap, mine, theirs = start_gap(samples["read"], starts)
+    print(f"ch_fl_chip_ns = {mine * 1e9:.4f}")
+    print(f"ch_fl_array_ns = {theirs * 1e9:.4f}")
+    print(f"fl_gap_ns = {fl_gap * 1e9:.4f}")
     for kind, k, read_at, distance in guard:
         print(f"guard {kind} pair {k}: code {read_at}, {distance:.2f} steps from its level")
     for kind, k, read_at, distance in misses:

@@ -111,14 +111,14 @@ def array_deck(conditions, pairs=PAIRS, starts=False):
     lines += [f"vsel{k} ssel{k} 0 " + (_selects(k, "{vread}") if k < pairs else "0") for k in range(PAIRS)]
     lines += [f'.include "{spice.KIT_STDCELLS}"']
     stop = START + (pairs + REPLICA_CYCLES) * PERIOD
-    # reltol 1e-4, the header's, and a 0.4 ns cap, as the running deck: against the running circuit (die 1)
-    # the largest gap of V1 - V2 was 0.10 mV at tt and 0.10-0.13 mV at slow at 1e-3 with a 1 ns or 0.4 ns
-    # cap, 0.11 mV (tt) and 0.04 mV (slow) at 1e-4 and 1 ns, 0.004 mV (tt) and 0.13 mV (slow) at 1e-4 and
-    # 0.4 ns, always on the pairs near 100 mV: a scatter of about 0.1 % between time steps, not converged.
-    # CH's rise against FL's fall, mean of 32 reads, came 0.07 ns early at 1e-3 and within 0.045 ns at
-    # 1e-4. 1e-4 and 0.4 ns cost 2.3 times the run time of 1e-3 and 1 ns (hand runs, 2026-12-25).
+    # reltol 1e-3 and a 0.4 ns cap. against the running circuit (die 1) the largest gap of V1 - V2 was
+    # 0.10 mV at tt and 0.10-0.13 mV at slow at 1e-3 with a 1 ns or 0.4 ns cap, 0.004 mV (tt) and 0.13 mV
+    # (slow) at 1e-4 and 0.4 ns, always on the pairs near 100 mV: a scatter of about 0.1 % between time
+    # steps, not converged. at fast die 1 the cap moved a read by up to 0.09 mV (1 ns against 0.4 ns)
+    # and the tolerance by under 0.01 mV (1e-4 against 1e-3), while 1e-4 cost 1.6 times the run time of
+    # 1e-3 (hand runs, 2026-12-25), and the enrolment reads this deck at nine conditions a die.
     # KLU gave the same reads to 1 uV in four fifths of the time
-    lines += [".option reltol=1e-4 klu"]
+    lines += [".option reltol=1e-3 klu"]
     saved = "v(v1) v(v2) v(clk) v(fl) v(xarray.vrep)" + ("".join(f" v(ch{k})" for k in range(pairs)) if starts else "")
     control = ["set noaskquit", f"save {saved}", f"let sig = {CELL_SIGNATURE} * 1000", "echo sig_cell = $&sig"]
     for index, (supply, temp) in enumerate(conditions):

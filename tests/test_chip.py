@@ -224,30 +224,33 @@ def sample_log(order=("plus", "minus", "read"), lines=None):
     for kind in order:
         for k in range(32):
             number += 1
-            rows.append(f"sample {number} {number * 1e-7:.4e} {sign[kind] * k * 1e-3:.4e} 0.4 {k} 1")
+            rows.append(f"sample {number} {number * 1e-7:.4e} {sign[kind] * k * 1e-3:.4e} 0.4 {k} 1 {-k * 1e-11:.4e}")
     return "\n".join(lines if lines is not None else rows) + "\n"
 
 
 def test_samples_parse_in_the_hosts_order():
     samples = chip.parse_samples(sample_log())
-    assert samples["plus"][5] == pytest.approx((5e-3, 0.4))
-    assert samples["minus"][5] == pytest.approx((-5e-3, 0.4))
-    assert samples["read"][31] == pytest.approx((62e-3, 0.4))
+    assert samples["plus"][5] == pytest.approx((5e-3, 0.4, -5e-11))
+    assert samples["minus"][5] == pytest.approx((-5e-3, 0.4, -5e-11))
+    assert samples["read"][31] == pytest.approx((62e-3, 0.4, -31e-11))
 
 
 def test_samples_missing_repeated_or_garbled_fail():
     rows = sample_log().splitlines()
     for broken in (rows[:-1], rows + [rows[-1]], rows[:10] + ["sample 11 1e-6 x 0.4 3 1"] + rows[11:],
-                   rows[:10] + ["sample 11 1e-6 1e-3 0.4 3 2"] + rows[11:], []):
+                   rows[:10] + ["sample 11 1e-6 1e-3 0.4 3 2"] + rows[11:],
+                   rows[:10] + ["sample 11 1e-6 1e-3 0.4 6 1"] + rows[11:], []):
         with pytest.raises(chip.ChipFailed):
             chip.parse_samples("\n".join(broken) + "\n")
 
 
 def test_sample_measures_read_the_buses_at_each_falling_edge(tmp_path):
-    # v1 - v2 ramps 1 mV a ns from 0; clk falls through 0.9 * 1.2 V at 50.01 and 150.01 ns; ch3 is high
-    # through the first edge, ch7 through the second
+    # v1 - v2 ramps 1 mV a ns from 0; clk falls through 0.9 * 1.2 V at 50.01 and 150.01 ns; ch3 rises
+    # through 0.6 V at 10.05 ns and is high through the first edge, ch7 at 110.05 ns through the second;
+    # fl falls through 0.6 V at 9.95 ns (0.1 ns before ch3) and 110.35 ns (0.3 ns after ch7)
     lines = ["* samples", ".subckt top", "vb1 v1 0 pwl(0 0.4 300n 0.7)", "vb2 v2 0 0.4",
-             "vc3 ch3 0 pwl(0 0 10n 0 10.1n 1.2 51n 1.2 51.1n 0)", "vc7 ch7 0 pwl(0 0 110n 0 110.1n 1.2 151n 1.2 151.1n 0)"]
+             "vc3 ch3 0 pwl(0 0 10n 0 10.1n 1.2 51n 1.2 51.1n 0)", "vc7 ch7 0 pwl(0 0 110n 0 110.1n 1.2 151n 1.2 151.1n 0)",
+             "vfl fl 0 pwl(0 1.2 9.9n 1.2 10n 0 60n 0 60.1n 1.2 110.3n 1.2 110.4n 0)"]
     lines += [f"vc{k} ch{k} 0 0" for k in range(32) if k not in (3, 7)]
     lines += [".ends", "xtop top", "vclk clk 0 pulse(0 1.2 0 0.1n 0.1n 49.9n 100n)", ".control",
               "tran 10p 200n"] + chip.sample_measures(1.2) + [".endc", ".end"]
@@ -261,3 +264,17 @@ def test_sample_measures_read_the_buses_at_each_falling_edge(tmp_path):
     assert edges[0][2] == pytest.approx(50.01e-3, abs=0.02e-3)
     assert edges[1][2] == pytest.approx(150.01e-3, abs=0.02e-3)
     assert edges[0][3] == pytest.approx(0.4 + 50.01e-3 / 2, abs=0.02e-3)
+    assert edges[0][6] == pytest.approx(-0.1e-9, abs=0.01e-9)
+    assert edges[1][6] == pytest.approx(0.3e-9, abs=0.01e-9)
+
+
+def test_start_gap_takes_the_means_in_both_orders():
+    samples = [(0.0, 0.4, -1.0e-9 + (k % 2) * 0.2e-9) for k in range(32)]
+    starts = [(-0.95e-9, -0.12, -0.12)] * 32
+    gap, mine, theirs = chip.start_gap(samples, starts)
+    assert (mine, theirs) == (pytest.approx(-0.9e-9), pytest.approx(-0.95e-9))
+    assert gap == pytest.approx(0.05e-9)
+    swapped = [(0.0, 0.4, delay) for delay, _, _ in starts]
+    assert chip.start_gap(swapped, [(delay, 0, 0) for _, _, delay in samples])[0] == pytest.approx(0.05e-9)
+    with pytest.raises(chip.ChipFailed):
+        chip.start_gap(samples[:31], starts)
