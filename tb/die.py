@@ -93,37 +93,33 @@ def array_deck(conditions, pairs=PAIRS, starts=False):
               "xbdecided decided sdecided vdig 0 sg13g2_buf_1",
               "xbclk clk sclk vdig 0 sg13g2_buf_1", "xbtest test stest vdig 0 sg13g2_buf_1"]
     first = START + pairs * PERIOD - (PERIOD - HIGH) / 2
-    # ch_en = sel & clk and chr_en = test & clk: kit and2 cells on the clock net, each through a port's
-    # buffer, as the chip bench (tb/chip.py) and the running bench. with the select lines through 2 kohm
-    # poly resistors, timed with the clock's source, CH rose 0.16-0.19 ns earlier against FL's fall than in
-    # the running circuit (the and2 and the buffer), and the clock net without the 33 and2 inputs let FL
-    # fall faster, kicking the buses to -176 mV against -140 mV (running bench, tt, 2026-12-25)
-    lines += [f"xa{k} ena{k} sel{k} clk vdig 0 sg13g2_and2_1" for k in range(PAIRS)]
-    lines += ["xachr chra test clk vdig 0 sg13g2_and2_1"]
-    lines += [f"xbe{k} en{k} ena{k} vdig 0 sg13g2_buf_1" for k in range(PAIRS)]
-    lines += ["xbchr chr_en chra vdig 0 sg13g2_buf_1"]
-    # sel through a 2 kohm poly resistor: it changes in the low phase, its edge reaches no line
-    lines += [f"xrsel{k} ssel{k} sel{k} 0 rppd w=0.5u l=4u" for k in range(PAIRS)]
+    # a select line's driver is a 2 kohm poly resistor. kit and2 cells on the clock net with a port's buffer
+    # each, as the chip bench forms ch_en = sel & clk, put CH's rise 0.16-0.19 ns later against FL's fall
+    # and FL's kick at -140 mV against -176 mV (tt), as in the running circuit, but cost 2.7 times the
+    # run time (hand runs, 2026-12-25), which the enrolment pays at nine conditions a die (pending, running_fl)
+    lines += [f"xren{k} sen{k} en{k} 0 rppd w=0.5u l=4u" for k in range(PAIRS)]
+    lines += ["xbchr chr_en schr vdig 0 sg13g2_buf_1"]
     # the clock starts high: with it low the operating point fails at slow (latch - fl - buses loop)
     lines += ["vclk sclk 0 " + _pulses(range(pairs + REPLICA_CYCLES), "{vread}", start_high=True),
               f"vtest stest 0 pwl(0 0 {first:.4e} 0 {first + EDGE:.4e} {{vread}})",
               "vdecided sdecided 0 " + _decisions([EDGE] + [START + k * PERIOD + HIGH for k in range(pairs + REPLICA_CYCLES)], "{vread}")]
-    lines += [f"vsel{k} ssel{k} 0 " + (_selects(k, "{vread}") if k < pairs else "0") for k in range(PAIRS)]
+    lines += ["vchr schr 0 " + _pulses(range(pairs, pairs + REPLICA_CYCLES), "{vread}")]
+    lines += [f"ven{k} sen{k} 0 " + (_pulses([k], "{vread}") if k < pairs else "0") for k in range(PAIRS)]
     lines += [f'.include "{spice.KIT_STDCELLS}"']
     stop = START + (pairs + REPLICA_CYCLES) * PERIOD
-    # reltol 1e-3 and a 0.4 ns cap. against the running circuit (die 1) the largest gap of V1 - V2 was
-    # 0.10 mV at tt and 0.10-0.13 mV at slow at 1e-3 with a 1 ns or 0.4 ns cap, 0.004 mV (tt) and 0.13 mV
-    # (slow) at 1e-4 and 0.4 ns, always on the pairs near 100 mV: a scatter of about 0.1 % between time
-    # steps, not converged. at fast die 1 the cap moved a read by up to 0.09 mV (1 ns against 0.4 ns)
-    # and the tolerance by under 0.01 mV (1e-4 against 1e-3), while 1e-4 cost 1.6 times the run time of
-    # 1e-3 (hand runs, 2026-12-25), and the enrolment reads this deck at nine conditions a die.
+    # reltol 1e-3 and a 1 ns cap. against the running circuit (die 1) the largest gap of V1 - V2 was 0.10 mV
+    # at tt and 0.10-0.13 mV at slow at 1e-3 with a 1 ns or 0.4 ns cap, 0.004 mV (tt) and 0.13 mV (slow) at
+    # 1e-4 and 0.4 ns, always on the pairs near 100 mV, a scatter of about 0.1 % between time steps. at
+    # fast die 1 a 0.4 ns cap brought the reads to within 0.03 mV of the transient's, against 0.09 mV at
+    # 1 ns, for 1.35 times the run time, and 1e-4 moved them by under 0.01 mV for 1.6 times (hand runs,
+    # 2026-12-25); the enrolment reads this deck at nine conditions a die (pending, ci_cost).
     # KLU gave the same reads to 1 uV in four fifths of the time
     lines += [".option reltol=1e-3 klu"]
     saved = "v(v1) v(v2) v(clk) v(fl) v(xarray.vrep)" + ("".join(f" v(ch{k})" for k in range(pairs)) if starts else "")
     control = ["set noaskquit", f"save {saved}", f"let sig = {CELL_SIGNATURE} * 1000", "echo sig_cell = $&sig"]
     for index, (supply, temp) in enumerate(conditions):
         control += [f"alterparam vread = {supply}", "reset", f"option temp={temp}",
-                    f"tran 0.05n {stop:.4e} 0 0.4n"]
+                    f"tran 0.05n {stop:.4e} 0 1n"]
         for k in range(pairs):
             control += [f"meas tran te{k} when v(clk)={SAMPLE * supply:.4g} fall=1 from={START + k * PERIOD:.4e}",
                         f"meas tran va{k} find v(v1) at=te{k}", f"meas tran vb{k} find v(v2) at=te{k}",
