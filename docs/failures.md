@@ -421,3 +421,40 @@ enrolment dies of another seed, run at the lowest priority beside a sign-off run
 minutes at slow and fast with no value. Runs now end by their own counts (the transient's length,
 ngspice's iteration limits, a testbench's watchdog in simulated time), and the long benches' limit
 in `signoff/sawgrass.toml` is CI's own two hours; a run that stops or fails is still a failure.
+
+## The settle row was met on a start the circuit never gives (open)
+The settle deck held fl_drv's decision input high, so FL followed its own clock, and drove the select
+lines through 2 kΩ poly resistors, so CH rose before FL had fallen and FL's kick took the buses to
+about −176 mV at tt. In the circuit CH comes from a kit and2 cell and a port buffer on the clock net,
+FL falls about 1 ns before CH's half rise at slow, and the kick is −124 to −129 mV there. The deck now
+starts as the circuit does (FL from fl_drv on a replayed decision, the lines from and2 cells), and the
+largest drift of the eight slow dies is 2.37 mV (die 1, pair 28, |ΔV| near 94 mV), two dies above
+2 mV, where the old deck gave 1.99 mV (`signoff sim signoff/sawgrass.toml settle --corner slow
+--samples 8`, 2026-12-25, `docs/records/settle_drift.md`). The drift grows with |ΔV|, since the sides'
+time constants differ most there; the cells, the bus and where the bus settles are to be sized
+against it with the pair σ (`signoff/pending`, settle and pair_sigma).
+
+## The benches' latch did not start as the circuit's (open)
+The chip bench's transients missed where the benches judged them: slow die 1 trimmed to 26 where the
+search through the test path gave 24, and fast die 1 answered 0 on read pair 5 (V1 − V2 +0.25 mV)
+where the reference put the level at −2.86 mV, 2.6 steps away. Both references start the latch where
+the circuit never does. The search reads each trial once from the operating point, where the latch's
+tail has drained to its DC level; the latch decks decide from DC at their input level, the latch reset
+with its inputs already there. In the circuit every read follows a read whose reset left the tail
+0.33 to 0.43 V above the flushed buses (kick bench), and the buses then charge around it. Hand decks
+of the two dies, made from the benches' own decks: the search with one discarded read before each
+trial's counted one gives 26 on slow die 1, the transient's code; the latch deck started from flushed
+buses charged to the level gives 26 on kit capacitors and 25 on the array's own buses on fast die 1,
+where it gives 27 from DC and the path 25 (2026-12-25). The fix, a start like the circuit's in both,
+costs the search about as much again on each of the trim bench's 216 runs and waits for the cost cut
+(`signoff/pending`, bench_start).
+
+## The array deck with the circuit's line drive cost 2.7 times as much
+The array deck drove each select line through a 2 kΩ poly resistor, so CH rose 0.16 to 0.19 ns
+earlier against FL's fall than in the circuit. Forming ch_en from kit and2 cells and port buffers on
+the clock net, as the chip bench does, fixed the timing (within 0.045 ns at slow) but made a condition
+2.7 times as long (38 s against 100 s at fast, hand runs of 2026-12-25), which the enrolment pays at
+nine conditions on each of its 24 dies. The deck keeps the resistors and FL from fl_drv, and the
+timing gap stays listed (`signoff/pending`, running_fl). A 0.4 ns cap in place of 1 ns brought fast
+die 1's reads from 0.09 to 0.03 mV of the transient's for 1.35 times the time, and reltol 1e-4 moved
+them by under 0.01 mV for 1.6 times.

@@ -57,7 +57,7 @@ The sign-off run named as "the sign-off run" is the one of the README's table of
 |---|---|---|---|
 | DR-26 the latch's reset kicked both buses to −0.5 V | FL is held by a latch of its own in fl_drv (FL = NOR(clk, x), x = NOR(outp, outn, FL)) from the decision to clk's rise, and clk_dly resets the latch once FL, tapped at the array's far end by an hv device like the flush devices, has passed their threshold; at clk's rise only FL moves | kick bench (`tb/kick.py`, the project's row kick, at most 20 mV) at tt, slow, fast and the kit's fs (85 °C, 1.32 V) and sf (−25 °C, 1.08 V): each bus's minimum after clk's rise with the latch running and in a baseline of the same die (DR-32), the tail above each bus as FL falls through the flush devices' threshold, the selected CH's time to 90 %; the chip bench prints every read's V1 − V2 at the sampling edge beside the array deck's (rows running_dv and running_fl) | shown: the latch adds −0.8 to −1.8 mV (it takes the buses slightly less deep than the baseline); the buses reach −137 to −186 mV from FL's own kick, against −0.41 to −0.56 V before; the tail sits 327 to 435 mV above the buses as FL falls (`signoff sim signoff/sawgrass.toml kick`, nominal die, 2026-12-25); the comparison of the buses is under DR-31 |
 | DR-27 the reference search at a looser tolerance | the search through the test path runs at the header's reltol 1e-4, as the transient does | the trim bench prints `code`, the chip bench `code`, `code_ref` and `code_trim` side by side | shown at fast: both dies give 26 at 27 °C and 1.2 V (`signoff sim signoff/sawgrass.toml trim --corner fast --samples 2 --at temp=27 --at vdd=1.2`, 2026-12-25); both transients trim to 25 at 85 °C, 1.32 V, the path's code there (`signoff sim signoff/sawgrass.toml chip --corner fast --samples 2`, 2026-12-25) |
-| DR-29 the transient's cost is set by its step cap | not changed in this landing | one die before and after each cut with the same code and answers | open (ci_cost, chip_record): the 24-die record waits for the cost cut |
+| DR-29 the transient's cost is set by its step cap | not changed in this landing | one die before and after each cut with the same code and answers | open (ci_cost, chip_record): a 1 ns cap in place of 0.4 ns did not shorten the transient (fast dies 1 and 2 had run 110 of 151 cycles in 27 minutes, as at 0.4 ns, hand run of 2026-12-25, stopped there), so the step through the decisions and the logic's events, not the cap, sets the cost; the 24-die record waits for the cost cut |
 | DR-30 an FL released by the outputs' reset races the pair's drain | the latch resets in the low phase once FL holds the buses (DR-26's fix); a latch that never decides is reset by clk's rise | kick bench, tail above each bus as FL falls through the flush devices' threshold (the kit's vth of a flush device at the corner, 529 to 767 mV), and the time from the decision to the reset and from the reset to the next rising edge | shown: the reset follows the decision by 0.7 to 1.6 ns and leaves 34.5 to 40.0 ns before the next rising edge at the five corners (same run as DR-26) |
 | DR-31 a later release shortens the evaluation unseen | FL still falls at clk's rise; the array, settle and model-parameter decks take FL from fl_drv on a decision replayed through kit buffers, and their lines from sel & clk through kit and2 cells and a port buffer, as the chip bench's | rows running_dv (V1 − V2 at the sampling edge, transient against array deck, every read of the function dies) and running_fl (CH's half rise to FL's fall, mean of 32 reads, slow); `make record-running` (`docs/records/running_vs_array.md`); settle rerun on its eight slow dies | the record's runs give 0.004 mV (tt) and 0.13 to 0.16 mV (slow) on V1 − V2 and 0.045 ns at slow on the delay; the settle row misses with the circuit's start (1.39 to 2.37 mV over the eight slow dies, `signoff/pending`) |
 | DR-32 a baseline held in reset never flushes | the kick bench's baseline replays the running deck's decisions into fl_drv through kit buffers | kick bench: the baseline's bus minimum against the running deck's | shown: the baseline's minimum lies 0.8 to 1.8 mV below the running deck's at the five corners (same run as DR-26) |
