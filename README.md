@@ -84,6 +84,7 @@ Records too long for CI are make targets whose output is committed with its gene
 | `make model-enrol` | `docs/records/model_enrol.md`: the whole procedure on the model at tt, slow and fast (block simulations at the nine supply and temperature points, then 500 model dies trimmed, enrolled and read), about 25 minutes on three cores |
 | `make record-settle` | `docs/records/settle_drift.md`: settling and drift of every pair of eight slow dies |
 | `make record-dac` | `docs/records/dac_linearity.md`: the threshold at all 64 codes of the drawn core, two dies at tt, slow and fast at the replica level (step, DNL, INL, monotonicity), about 25 minutes on two cores |
+| `make record-running` | `docs/records/running_vs_array.md`: one die a corner at tt, slow and fast, all 32 pairs read with the whole circuit's latch running beside the array deck's V1 − V2 at the sampling edge, and the delay from CH's half rise to FL's fall in both (`tb/running.py`, `tools/running_record.py`), about 20 minutes on three cores |
 | `make record-chip` | `docs/records/chip_dies.md`: the whole-circuit transient on eight dies of seeds 101 to 108 at tt, slow and fast, with each die's code, errors and run time or its stop; about 40 minutes a die, two at a time (not run yet: `signoff/pending`, chip_record) |
 | `make plots RUN=build/signoff` | the datasheet's plots in `docs/`, from a finished sign-off run's folders, with matplotlib in a venv of its own |
 

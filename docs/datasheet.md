@@ -14,7 +14,7 @@ logic or its routing, and rises again (the latch's reset) once FL has passed the
 threshold at the array's far end, so the input pair's channel charge drains onto buses that the
 flush devices hold at ground. At the rising clock edge FL falls and nothing in the latch moves, and
 the buses start from FL's own kick. A latch that never decides sets no FL and is reset by clk's rise.
-The latch fires 0.97 to 3.3 ns after the last line has fallen at every corner of process
+The latch fires 1.2 to 4.0 ns after the last line has fallen at every corner of process
 and temperature, with the logic's outputs on time or 1 ns late. The SR latch holds the answer, and
 the controller registers it at the next rising edge. A decision 2 mV from the threshold takes 5 to
 11 ns from clkd's fall at the array's level, at tt, ss, ff and the kit's fs and sf corners.
@@ -107,7 +107,9 @@ and the SR latch are schematics with junction areas and estimated wire loads.
 | latch decision with the inputs tied (a near-tie), from clk's fall | 9.6 ns (tt), 12.4 ns (fast) | flush, same run |
 | analog power, one read a cycle | 6.00 µW (tt) | power, same run |
 | standby current | 34.2 nA (fast, 85 °C, 1.32 V) | standby, same run |
-| latch fires after the last line falls / resets after clk rises | 0.97 to 3.26 ns (least at fast, −25 °C, 1.32 V), the logic on time or 1 ns late / 0.08 to 0.20 ns | linefire, `signoff sim signoff/sawgrass.toml linefire --corner tt,slow,fast --at temp=-25,27,85` (2026-12-25, with the 2.4/1.5 µm input pair of the first core) |
+| latch fires after the last line falls / resets after FL rises | 1.22 to 4.04 ns (least at fast), the logic on time or 1 ns late / 0.23 to 0.77 ns | linefire, `signoff sim signoff/sawgrass.toml linefire --corner tt,slow,fast --at temp=-25,27,85` (2026-12-25) |
+| each bus's least level after clk rises (FL's own kick), with the latch running / what the latch adds | −165 mV (tt), −137 mV (slow), −185 mV (fast), −176 mV (fs, 85 °C, 1.32 V), −140 mV (sf, −25 °C, 1.08 V) / −0.8 to −1.8 mV | kick, `signoff sim signoff/sawgrass.toml kick --corner tt,slow,fast,fs_hot,sf_cold` (2026-12-25, nominal die) |
+| latch tail above the buses as FL falls through the flush devices' threshold; selected CH at 90 % after clk rises | 383 mV and 3.07 ns (tt), 435 mV and 1.80 ns (slow), 327 mV and 3.26 ns (fast), 386 mV and 4.22 ns (fs), 372 mV and 1.24 ns (sf) | kick, same run |
 | decision 2 mV from the threshold, from clkd's fall, at the replica level | 7.1 and 7.4 ns (tt), 6.4 and 6.5 ns (ss, −25 °C, 1.08 V), 9.8 and 10.6 ns (ff, 85 °C, 1.32 V), 10.4 and 11.2 ns (fs, 85 °C, 1.32 V), 8.2 and 8.8 ns (fs, −25 °C, 1.08 V), 6.0 and 6.2 ns (sf, 85 °C, 1.32 V), 5.1 and 5.3 ns (sf, −25 °C, 1.08 V) | decision, `signoff run signoff/cmp_core.toml` (2026-12-25), dies 1 and 2 |
 | DAC linearity at the replica level | monotonic, worst DNL −0.49 steps (at the MSB), worst INL 0.27 steps | `make record-dac`, `docs/records/dac_linearity.md` (2026-12-25) |
 | logic after the kit's OpenROAD flow | 0 routing violations, setup slack 12.93 ns (slow), hold slack 0.0067 ns (fast), 5 % derate | flow, `signoff sim signoff/sawgrass.toml flow` (2026-12-24) |
