@@ -3,11 +3,13 @@ gives at the row's condition.
 
 With the argument `path` the search runs the whole die in test mode (tb/search.py), so its code is the one
 the chip picks; without it, the drawn core's own configuration searches on cmp_core alone with its
-inputs at the die's replica level, as a trim of the core by itself would. The levels come from an array deck of the same die (cmp_core and puf_array in the order of sawgrass_top) in
-test mode, where both buses sit at the replica's output. The raw offset, printed at 27 C and 1.2 V, is
+inputs at the die's replica level, as a trim of the core by itself would. The levels are both buses in test mode, where they sit at the replica's output: through the path, the
+search's own at 27 C and 1.2 V; elsewhere an array deck of the same die (cmp_core and puf_array in the
+order of sawgrass_top). The raw offset, printed at 27 C and 1.2 V, is
 the threshold at code 32 with th on, which is code 31.5.
 """
 
+import statistics
 import sys
 
 import die
@@ -25,10 +27,16 @@ def main(argv):
     run = spice.conditions()
     here = (run["vdd"], run["temp"])
     home = here == HOME
-    conditions = [HOME] if home else [HOME, here]
-    levels = die.replica_levels(conditions)
-    trim_level, read_level = levels[0], levels[-1]
-    code, trials, path_signature = search.run(*HOME) if through_path else (None, [], None)
+    if through_path:
+        # the search's own buses in test mode at the sampling edge are the replica level at 27 C and 1.2 V;
+        # an array deck gives it only at the read's condition
+        code, trials, path_signature = search.run(*HOME)
+        trim_level = statistics.fmean(level for _, _, level, _ in trials)
+        read_level = trim_level if home else die.replica_levels([here])[0]
+    else:
+        code, trials, path_signature = None, [], None
+        levels = die.replica_levels([HOME] if home else [HOME, here])
+        trim_level, read_level = levels[0], levels[-1]
 
     script = latch.Script(HOME[0])
     script.condition(*HOME)
