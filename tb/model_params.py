@@ -243,7 +243,7 @@ def timing_deck(supply, temp):
              "* fl_drv's decision replayed in the low phase before the read, as the array deck",
              "xbdecided decided sdecided vdig 0 sg13g2_buf_1",
              f"vdecided sdecided 0 {die._decisions([die.EDGE], supply)}",
-             "* ch_en0 = sel0 & clk through a port's buffer, as the array deck",
+             "* ch_en0 = sel0 & clk through a port's buffer, as the chip bench forms it",
              "xa0 ena0 sel0 clk vdig 0 sg13g2_and2_1", "xbe0 en0 ena0 vdig 0 sg13g2_buf_1",
              "xrsel0 ssel0 sel0 0 rppd w=0.5u l=4u",
              f"vclk sclk 0 pwl(0 {supply} {die.EDGE:.4e} 0 {die.START:.4e} 0 {die.START + die.EDGE:.4e} {supply} "
