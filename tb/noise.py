@@ -1,16 +1,12 @@
 """Noise bench: the comparator's input-referred noise as a transient estimate (DR-14).
 
-cmp_core decides at the input level that the array gives at the run's condition (on its own, the die's
-replica level there, die.replica_levels), its inputs on the array's own buses (puf_array after
-cmp_core as in sawgrass_top, its lines, test and flush low: idle cells, flush devices, test gates and
-wire loads), charged noiselessly through a behavioural conductance while the clock is high and
-floating while the latch decides. The clock drives clk_dly through kit inverters, as in the circuit,
-with its ch0 tap on that clock and fl low, and the latch decides on clkd, from the delayed edge that
-the circuit gives; clk_dly is last in the deck, so the other draws are those of the array deck. Each
-device of the input pair and of the cross-coupled pairs gets a seeded trrandom voltage source that
-drives a noise current from its drain to its source, sized from that device's .noise density at a
-point of the integration (sigma = sqrt(S / (2 dt))) and following its drain current as shot noise
-does (see MODES for why not a source in series with the gate); a seeded source on each bus adds the bus's charging noise, one draw
+cmp_core decides at the input level that the array gives at the run's condition, its inputs on the
+buses (a capacitance charged while the clock is high, noiselessly, and floating while the latch
+decides), its clock through kit inverters. Each device of the input pair and of the cross-coupled
+pairs gets a seeded trrandom voltage source that drives a noise current from its drain to its
+source, sized from that device's .noise density at a point of the integration (sigma =
+sqrt(S / (2 dt))) and following its drain current as shot noise does (see MODES for why not a
+source in series with the gate); a seeded source on each bus adds the bus's charging noise, one draw
 a decision. Decisions around the noiseless threshold, placed by two staircases, give sigma from the
 fraction of ones (probit fit). The .noise figure beside it is sqrt(S_in / (2 T)) / k: the
 input-referred density at the first point over the window T from the clock edge to the regeneration,
@@ -23,15 +19,12 @@ Points of the integration, from noiseless decisions at the level:
 
 Bus charging noise is a physical estimate, not a simulation: a cell charges its bus in subthreshold
 through two diode-connected devices in series, which leaves m * kT / (2 C) on the bus at the sampling
-edge, m = (1 + kappa^2) / (1 + kappa) (the soft-reset result for one device is kT / (2 C)). C is each
-bus's capacitance in the deck, measured at the level with the clock high (latch in reset) as the
-admittance that the charging path sees at CAP_FREQ (capacitance()).
+edge, m = (1 + kappa^2) / (1 + kappa) (the soft-reset result for one device is kT / (2 C)).
 
 estimate() serves the enrol bench: the .noise figure at each of its conditions, scaled by one short
-transient estimate at the enrolment condition, plus the buses. Its decks put kit capacitors of the
-array's bus (BUS_SIDE) in place of puf_array, whose 200 devices make a decision about twice as long;
-clk_dly's delay and slower edge add about a fifth to a decision's time points. 28 decisions (about
-+-30 % on sigma); the bench's 2 x 28 (about +-20 %).
+transient estimate at the enrolment condition, plus the buses. On the extracted core a decision
+costs 1.5 to 2.5 s of one loaded core: 28 decisions (about +-30 % on sigma) keep one die's noise near
+80 s; the bench's 2 x 28 near 2 minutes a corner (about +-20 %).
 """
 
 import math
@@ -42,10 +35,15 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import die  # noqa: E402
 import latch  # noqa: E402
 import spice  # noqa: E402
 
+# the pairs' common mode where the architecture gives it ("Input level"); other conditions take
+# their process's level at 27 C and 1.2 V. One place, to be replaced by the array's own figure.
+LEVELS = {("ss", 1.08, -25): 0.13, ("ss", 1.2, 27): 0.29, ("tt", 1.2, 27): 0.44,
+          ("ff", 1.2, 27): 0.59, ("ff", 1.32, 85): 0.80}
+
+C_BUS = 22e-15
 KAPPA = 0.7
 G_BUS = 1e-3
 HOLD = 1e-3
@@ -58,20 +56,11 @@ SPOT = 100e6
 SPLIT = 0.1
 PROBE = 8e-3
 CROSS_POINT = 0.75
-# clock source falls from 0.3 ns to 0.45 ns; device noise starts just before clkd's fall, off the
-# source's corners (noise_start)
+# clock source falls from 0.3 ns to 0.45 ns; device noise starts just before, off the edges
 FALL = (0.3e-9, 0.45e-9)
 NOISE_START = FALL[0] - 0.37 * NOISE_STEP
-# bus capacitance: one ac point (the charging path's 1 mS against 30 fF at 100 MHz); the range a
-# measured bus must fall in
-CAP_FREQ = 100e6
-CAP_RANGE = (5e-15, 200e-15)
-# side in um of a bus's kit capacitor in the "caps" decks: 31.3 fF a bus in the deck (tt, 1.2 v, 27 c,
-# 0.42 v) against 31.2 fF on puf_array (tt, 0.41 v), both with the latch in reset
-BUS_SIDE = 3.55
 BUS_START = 0.05e-9
-# on the clock source's corners: a breakpoint of its own costs a few steps a decision
-WINDOW = FALL
+WINDOW = (0.1e-9, 0.2e-9)
 SETTLE = 40e-9
 TSTEP = "10p"
 RELTOL = 1e-3
@@ -102,7 +91,6 @@ DECISIONS = 28
 CALIBRATION = 28
 BOLTZMANN = 1.380649e-23
 MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.I)
-CAP = re.compile(r"^\s*cbus\s+(\d+)\s+([pn])\s+(\S+)\s*$", re.M)
 TRIAL = re.compile(r"^\s*noisy\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 POINT = re.compile(r"^\s*(dens|gain)\s+(\d+)\s+(\S+)\s+(.*?)\s*$", re.M)
 
@@ -111,19 +99,21 @@ class NoiseFailed(ValueError):
     pass
 
 
-def bus_sigma(temp, capacitance, kappa=KAPPA):
-    """rms charging noise of one bus of the given capacitance at the sampling edge (estimate, see the
-    module's text)."""
-    if not capacitance > 0:
-        raise NoiseFailed(f"bus capacitance {capacitance}")
+def input_level(process, vdd, temp):
+    """The array's common mode at this condition (architecture table)."""
+    key = (process, round(vdd, 3), round(temp))
+    if key in LEVELS:
+        return LEVELS[key]
+    home = (process, 1.2, 27)
+    if home not in LEVELS:
+        raise NoiseFailed(f"no input level for process {process}")
+    return LEVELS[home]
+
+
+def bus_sigma(temp, capacitance=C_BUS, kappa=KAPPA):
+    """rms charging noise of one bus at the sampling edge (estimate, see the module's text)."""
     factor = (1 + kappa ** 2) / (1 + kappa)
     return math.sqrt(factor * BOLTZMANN * (temp + 273.15) / (2 * capacitance))
-
-
-def buses_sigma(temp, capacitances):
-    """rms charging noise a bus, the two buses' variances averaged: the pair's differential variance is
-    twice its square."""
-    return math.sqrt(statistics.fmean(bus_sigma(temp, each) ** 2 for each in capacitances))
 
 
 # --- probit fit ---------------------------------------------------------------------------------
@@ -382,46 +372,28 @@ def noise_step(window):
 COARSE = 1e-9
 
 
-def noise_start(edge, step):
-    """The noise grid's first point: a fraction of a step before clkd's fall (edge), never before the
-    clock source's last corner (a grid point on a source's corner stops the run)."""
-    return max(edge - 0.37 * step, FALL[1] + 0.37 * step)
-
-
-def circuit(core, supply, level, code=CODE, step=COARSE, start=NOISE_START, bus="array"):
-    """The deck's circuit; bus "array" puts puf_array on the latch's inputs, "caps" kit capacitors of
-    the array's bus (BUS_SIDE)."""
-    if bus == "array":
-        buses = ["* the array's own buses: lines, tg, flush and test low, so every cell, flush device and test",
-                 "* gate is off; tgb from the array's own inverter to clk_dly, as in sawgrass_top",
-                 "xarray " + " ".join(["vss"] * 33) + " vss tgb vss vss inp inn vdd vss puf_array"]
-    elif bus == "caps":
-        buses = ["* kit capacitors for the array's buses (BUS_SIDE), tgb high",
-                 f"xcbp inp vss cap_cmim w={BUS_SIDE}u l={BUS_SIDE}u", f"xcbn inn vss cap_cmim w={BUS_SIDE}u l={BUS_SIDE}u",
-                 f"vtgb tgb 0 dc {supply}"]
-    else:
-        raise NoiseFailed(f"no bus {bus}")
-    lines = [spice.head(["cmp_core", "sr_latch", "clk_dly"] + (["puf_array"] if bus == "array" else [])), core.text,
-             "* cmp_core first, then the buses, as in sawgrass_top: the die's draws are the array deck's",
-             "xcore inp inn clkd t0 t1 t2 t3 t4 t5 th outp outn vdd vss " + " ".join(core.extra) + " cmp_core_noisy"]
-    lines += buses + ["xsr outp outn resp respb vdd vss sr_latch",
+def circuit(core, supply, level, code=CODE, step=COARSE):
+    lines = [spice.head(["cmp_core", "sr_latch"]), core.text,
+             "* cmp_core first: its mismatch draws match sawgrass_top's",
+             "xcore inp inn clk t0 t1 t2 t3 t4 t5 th outp outn vdd vss " + " ".join(core.extra) + " cmp_core_noisy",
+             "xsr outp outn resp respb vdd vss sr_latch",
              "vvss vss 0 0",
              f"vsup vdd 0 dc {supply}",
-             "* buses charged while the clock is high (noiselessly, through vq*, whose current gives the",
-             "* capacitance), floating while the latch decides; the charging noise is one held draw a bus a decision",
+             "* buses: a capacitance charged while the clock is high (noiseless), floating while the latch decides;",
+             "* the charging noise is one held draw a bus a decision",
              f"vinp lp 0 dc {level} ac 1",
-             f"vinn ln 0 dc {level} ac 0",
+             f"vinn ln 0 dc {level}",
              f"vbrp brp 0 dc 0 trrandom(2 1u {BUS_START:.4e} 1 0)",
              f"vbrn brn 0 dc 0 trrandom(2 1u {BUS_START * 1.3:.4e} 1 0)",
              "vbus bsig 0 dc 0",
              "vbusen busen 0 dc 0",
              "bbp lpz 0 v = v(lp) + v(brp) * v(bsig)",
              "bbn lnz 0 v = v(ln) + v(brn) * v(bsig)",
-             "vqp lpz lpc dc 0",
-             "vqn lnz lnc dc 0",
-             f"bcp lpc inp i = (v(lpz) - v(inp)) * {G_BUS} * (v(clk) / v(vdd) + v(busen))",
-             f"bcn lnc inn i = (v(lnz) - v(inn)) * {G_BUS} * (v(clk) / v(vdd) + v(busen))",
-             "* clock through kit inverters to clk_dly; mode 0 holds it low for the operating points",
+             f"bcp lpz inp i = (v(lpz) - v(inp)) * {G_BUS} * (v(clk) / v(vdd) + v(busen))",
+             f"bcn lnz inn i = (v(lnz) - v(inn)) * {G_BUS} * (v(clk) / v(vdd) + v(busen))",
+             f"cbp inp 0 {C_BUS}",
+             f"cbn inn 0 {C_BUS}",
+             "* clock through kit inverters; mode 0 holds it low for the operating points",
              f"vshape shape 0 pwl(0 1 {FALL[0]:.4e} 1 {FALL[1]:.4e} 0)",
              "vmode mode 0 dc 1",
              "bclk clksrc 0 v = v(vdd) * v(shape) * v(mode)",
@@ -437,12 +409,9 @@ def circuit(core, supply, level, code=CODE, step=COARSE, start=NOISE_START, bus=
     lines.append("* the .noise runs open it with wop")
     lines += [f"vwin win 0 pwl(0 0 {WINDOW[0]:.4e} 0 {WINDOW[1]:.4e} 1)", "vwop wop 0 dc 0"]
     for name in core.noisy:
-        lines += [f"vr_{name} r_{name} 0 dc 0 ac 1 trrandom(2 {step:.4e} {start:.4e} 1 0)",
+        lines += [f"vr_{name} r_{name} 0 dc 0 ac 1 trrandom(2 {step:.4e} {NOISE_START:.4e} 1 0)",
                   f"vs_{name} s_{name} 0 dc 0",
                   f"bz_{name} nz_{name} 0 v = v(r_{name}) * v(s_{name}) * (v(win) + v(wop))"]
-    # last, so every other draw stays: the latch's clock fires once clk is low and the lines it watches
-    # are off (ch0's tap on the clock, the others low, fl low, tgb high); reset by clk's rise
-    lines.append("xdly clk clkd clk " + " ".join(["vss"] * 31) + " vss tgb vss vdd vss clk_dly")
     lines += [f'.include "{spice.KIT_STDCELLS}"', f".option reltol={RELTOL}"]
     return "\n".join(lines) + "\n"
 
@@ -450,13 +419,11 @@ def circuit(core, supply, level, code=CODE, step=COARSE, start=NOISE_START, bus=
 class Script(latch.Script):
     """Decisions with the noise sources of Core; the bisection and inputs are latch.Script's."""
 
-    def __init__(self, core, supply, step=COARSE, bus="array"):
+    def __init__(self, core, supply, step=COARSE):
         super().__init__(supply)
         # noisy decks step as far as their noise grid (200 ps moved no threshold and cost a fifth more);
         # the noiseless ones, with no grid to hold them, 0.6 ns moved a threshold by 4 mV
         self.core, self.longest = core, COARSE_LONGEST if step >= COARSE else min(step, LONGEST)
-        if bus == "array":
-            self.lines += [f"let sig = {die.CELL_SIGNATURE} * 1000", "echo sig_cell = $&sig"]
 
     def decide(self):
         self.lines += [f"tran {TSTEP} {SETTLE:.4e} 0 {self.longest:.4e}", "let last = length(time) - 1",
@@ -492,7 +459,7 @@ class Script(latch.Script):
     def waves(self, index, level, name, both=True):
         """Noiseless decisions at the level, the buses PROBE apart one way (and with both, the other),
         written to files: the clock edge, the regeneration and the buses' gain are read from them."""
-        columns = ["v(clk)", "v(clkd)", "v(inp)", "v(inn)", "v(msplit)"] + [f"v(m_{node})" for node in self.core.held]
+        columns = ["v(clk)", "v(inp)", "v(inn)", "v(msplit)"] + [f"v(m_{node})" for node in self.core.held]
         self.lines += ["set wr_singlescale", "set wr_vecnames"]
         for sign, tag in ((-1, "lo"), (1, "hi")) if both else ((1, "hi"),):
             self.lines += [f"alter vinp dc = {level + sign * PROBE / 2:.6f}", f"alter vinn dc = {level - sign * PROBE / 2:.6f}",
@@ -500,10 +467,9 @@ class Script(latch.Script):
                            f"wrdata {name}_{index}_{tag}.dat {' '.join(columns)}", "destroy all", "delete all"]
             self.lines += self.stops(self.supply)
 
-    def point(self, index, at, level, devices=True):
+    def point(self, index, at, devices=True):
         """Densities at the integration points: the nodes held at the levels of the noiseless decision
-        (at, from shape()), the clock low, the buses held; each device's only with devices. Then each
-        bus's capacitance at the level (capacitance())."""
+        (at, from shape()), the clock low, the buses held; each device's only with devices."""
         core = self.core
         self.lines += ["delete all", "alter vmode dc = 0", "alter vbusen dc = 1", f"alter vhen dc = {HOLD}",
                        "alter vwop dc = 1"]
@@ -526,22 +492,8 @@ class Script(latch.Script):
                 self.lines += [f"noise v({nodes}) vinp lin 1 {SPOT:.4e} {SPOT:.4e}", "setplot noise1",
                                "let inp = inoise_spectrum", f"echo dens {index} input 1 1 $&inp", "destroy all"]
         self.lines += ["alter vmode dc = 1", "alter vbusen dc = 0", "alter vhen dc = 0", "alter vwop dc = 0"]
-        self.lines += [f"alter vs_{name} dc = 0" for name in core.noisy]
-        self.capacitance(index, level)
         self.lines += self.stops(self.supply)
-
-    def capacitance(self, index, level):
-        """Each bus's capacitance at the level with the clock high (the latch in reset, as at the sampling
-        edge): C = Im(I / V) / w of the charging path's current I into the bus and the bus's V, one bus
-        driven at a time. Prints cbus INDEX p|n C."""
-        omega = 2 * math.pi * CAP_FREQ
-        self.lines += ["delete all", "save v(inp) v(inn) i(vqp) i(vqn)", f"alter vinp dc = {level:.6f}",
-                       f"alter vinn dc = {level:.6f}"]
-        for side, on, off in (("p", "vinp", "vinn"), ("n", "vinn", "vinp")):
-            self.lines += [f"alter {on} acmag = 1", f"alter {off} acmag = 0", f"ac lin 1 {CAP_FREQ:.4e} {CAP_FREQ:.4e}",
-                           f"let cb = imag(i(vq{side}) / v(in{side})) / {omega:.6e}", f"echo cbus {index} {side} $&cb",
-                           "destroy all"]
-        self.lines += ["alter vinp acmag = 1", "alter vinn acmag = 0", "delete all"]
+        self.lines += [f"alter vs_{name} dc = 0" for name in core.noisy]
 
 
 def read_wave(path):
@@ -589,12 +541,12 @@ def shape(core, low, high, supply, gain=None):
     waves = [wave for wave in (low, high) if wave is not None]
     edges, decided = [], []
     for wave in waves:
-        for key in ("time", "v(clkd)", "v(inp)", "v(inn)", "v(msplit)"):
+        for key in ("time", "v(clk)", "v(inp)", "v(inn)", "v(msplit)"):
             if key not in wave:
                 raise NoiseFailed(f"waveform without {key}")
-        edge = crossing(wave["time"], wave["v(clkd)"], supply / 2, rising=False)
+        edge = crossing(wave["time"], wave["v(clk)"], supply / 2, rising=False)
         if edge is None:
-            raise NoiseFailed("the latch's clock (clkd) never fell")
+            raise NoiseFailed("the clock never fell")
         edges.append(edge)
         end = crossing(wave["time"], wave["v(msplit)"], SPLIT, rising=True)
         if end is not None:
@@ -604,9 +556,6 @@ def shape(core, low, high, supply, gain=None):
     span = min(decided)
     edge = max(edges)
     point = {"te": edge, "ts": edge + span}
-    clock = crossing(waves[0]["time"], waves[0]["v(clk)"], supply / 2, rising=False) if "v(clk)" in waves[0] else None
-    if clock is not None:
-        point["tc"] = clock
 
     def level(wave, nodes, at):
         return statistics.fmean(sample(wave["time"], wave[f"v({node})"], at) for node in nodes)
@@ -651,48 +600,6 @@ def parse_points(text, count):
         if index not in densities:
             raise NoiseFailed(f"condition {index}: no densities")
     return gains, densities
-
-
-def parse_caps(text, count):
-    """{condition: (C of v1, C of v2)} from the cbus lines; each bus once a condition, in CAP_RANGE."""
-    found = {}
-    for index, side, value in CAP.findall(text):
-        try:
-            value = float(value)
-        except ValueError:
-            raise NoiseFailed(f"garbled bus capacitance: {index} {side} {value}") from None
-        if not CAP_RANGE[0] < value < CAP_RANGE[1]:
-            raise NoiseFailed(f"condition {index}: bus {side} of {value * 1e15:.4g} fF, outside "
-                              f"{CAP_RANGE[0] * 1e15:g} to {CAP_RANGE[1] * 1e15:g} fF")
-        slot = found.setdefault(int(index), {})
-        if side in slot:
-            raise NoiseFailed(f"condition {index}: bus {side} measured twice")
-        slot[side] = value
-    for index in range(count):
-        if sorted(found.get(index, {})) != ["n", "p"]:
-            raise NoiseFailed(f"condition {index}: no capacitance of both buses")
-    return {index: (found[index]["p"], found[index]["n"]) for index in range(count)}
-
-
-def replica_signature(name):
-    """The array's signature (sig_cell) printed by the replica deck that die.replica_levels ran as name."""
-    try:
-        text = (spice.folder() / f"{name}.log").read_text(errors="replace")
-    except OSError:
-        raise NoiseFailed(f"no log of the replica deck {name}") from None
-    found = spice.values(text)
-    if "sig_cell" not in found:
-        raise NoiseFailed(f"{name}: the replica deck printed no sig_cell")
-    return found["sig_cell"]
-
-
-def same_die(found, signature=None, cell=None):
-    """The noise deck's signatures against the ones given: cmp_core's (sig_cmp) and the array's
-    (sig_cell), each checked when given."""
-    for key, wanted in (("sig_cmp", signature), ("sig_cell", cell)):
-        drawn = found.get(key)
-        if wanted is not None and (drawn is None or abs(drawn - wanted) > 1e-9):
-            raise NoiseFailed(f"the noise deck drew another die: {key} {drawn} against {wanted}")
 
 
 def window(points, index):
@@ -754,23 +661,22 @@ def parse_trials(text):
     return trials, slow
 
 
-def point_run(core, name, conditions, code=CODE, full=None, bisect=None, bus="array"):
+def point_run(core, name, conditions, code=CODE, full=None, bisect=None):
     """Noiseless decisions, then the densities at each (vdd, temp, level), on the coarse grid: two
     processes. Conditions in full (all by default) get both probes and every device's density, the
     others one probe (the buses' gain of the first full one) and the input's density; bisect names
     a condition whose noiseless threshold is found too (to 0.375 mV: the staircases find the rest).
-    Returns the signatures, {condition: point} (shape(), with each bus's capacitance as cbus),
-    densities and the threshold."""
+    Returns the signature, {condition: point} (shape()), densities and the threshold."""
     full = range(len(conditions)) if full is None else full
     if not full:
         raise NoiseFailed("no condition to size the sources at")
-    script = Script(core, conditions[0][0], bus=bus)
+    script = Script(core, conditions[0][0])
     for index, (vdd, temp, level) in enumerate(conditions):
         script.condition(vdd, temp)
         script.waves(index, level, name, index in full)
         if index == bisect:
             script.threshold("quiet", code, level, centre=0.0, span=BISECT[0], rounds=BISECT[1])
-    deck = circuit(core, conditions[0][0], conditions[0][2], code, bus=bus)
+    deck = circuit(core, conditions[0][0], conditions[0][2], code)
     found, text = spice.run(f"{name}_waves", deck + script.text())
     quiet = latch.threshold(latch.parse(text)[0].get("quiet", [])) if bisect is not None else None
     where = spice.folder()
@@ -779,33 +685,30 @@ def point_run(core, name, conditions, code=CODE, full=None, bisect=None, bus="ar
         low = read_wave(where / f"{name}_{index}_lo.dat") if index in full else None
         gain = points[min(full)]["kbus"] if index not in full else None
         points[index] = shape(core, low, read_wave(where / f"{name}_{index}_hi.dat"), conditions[index][0], gain)
-    script = Script(core, conditions[0][0], bus=bus)
+    script = Script(core, conditions[0][0])
     for index, (vdd, temp, level) in enumerate(conditions):
         script.condition(vdd, temp)
-        script.point(index, points[index], level, index in full)
+        script.point(index, points[index], index in full)
     _, text = spice.run(name, deck + script.text())
     gains, densities = parse_points(text, len(conditions))
-    caps = parse_caps(text, len(conditions))
     for index in points:
         points[index].update({f"gm_{key}": value for key, value in gains.get(index, {}).items()})
-        points[index]["cbus"] = caps[index]
     return found, points, densities, quiet
 
 
-def noisy_run(core, name, condition, code, step, sets, centre, edge, bus="array"):
+def noisy_run(core, name, condition, code, step, sets, centre):
     """The noiseless threshold, then noisy decisions around it at one (vdd, temp, level), on the grid of
-    the noise sources, which starts just before clkd's fall (edge, from the noiseless decisions); sets
-    are (name, gate sigmas, bus sigma, guess, count); centre is the noiseless threshold (point_run's).
-    Returns the signatures and {set name: [(difference, one)]}."""
+    the noise sources; sets are (name, gate sigmas, bus sigma, guess, count); centre is the noiseless
+    threshold (point_run's). Returns the signature and {set name: [(difference, one)]}."""
     vdd, temp, level = condition
-    script = Script(core, vdd, step, bus)
+    script = Script(core, vdd, step)
     script.condition(vdd, temp)
     script.code(code)
     script.lines += [f"let low = {centre:.7e}", f"let high = {centre:.7e}"]
-    for tag, sigmas, charge, guess, count in sets:
-        script.scales(sigmas, charge)
+    for tag, sigmas, bus, guess, count in sets:
+        script.scales(sigmas, bus)
         script.noisy(tag, level, guess, count)
-    found, text = spice.run(name, circuit(core, vdd, level, code, step, noise_start(edge, step), bus) + script.text())
+    found, text = spice.run(name, circuit(core, vdd, level, code, step) + script.text())
     trials, slow = parse_trials(text)
     if slow:
         print(f"noise: {slow} decisions still open after {SETTLE * 1e9:g} ns (metastable), each counted by its sign")
@@ -815,37 +718,34 @@ def noisy_run(core, name, condition, code, step, sets, centre, edge, bus="array"
     return found, trials
 
 
-def estimate(conditions, levels, code=CODE, calibrate=0, decisions=CALIBRATION, signature=None, name="noise",
-             bus="caps"):
+def estimate(conditions, levels, code=CODE, calibrate=0, decisions=CALIBRATION, signature=None, name="noise"):
     """Input-referred rms noise (latch plus buses) at each (vdd, temp), with each pair level given.
 
     The latch part is the .noise figure at each condition scaled by one transient estimate at the
     condition calibrate (the transient over the .noise figure there; the other conditions take its
-    buses' gain); the buses' part is the charging estimate at each temperature on the buses'
-    capacitance measured in the deck at that condition. Both are estimates. With signature (cmp_core's)
-    given, the die must match. The buses are kit capacitors of the array's bus (bus="caps"): the
-    array instance costs about twice as much a decision (bus="array" runs it)."""
+    buses' gain, 0.52 to 0.59 over the corners); the buses' part is the charging estimate at each
+    temperature. Both are estimates. With signature given, the die must match."""
     core = Core(netlist_text())
     points_at = [(vdd, temp, level) for (vdd, temp), level in zip(conditions, levels)]
     if len(points_at) != len(conditions):
         raise NoiseFailed(f"{len(levels)} levels for {len(conditions)} conditions")
-    found, points, densities, quiet = point_run(core, f"{name}_point", points_at, code, (calibrate,), calibrate, bus)
-    same_die(found, signature)
+    found, points, densities, quiet = point_run(core, f"{name}_point", points_at, code, (calibrate,), calibrate)
+    drawn = found.get("sig_cmp")
+    if signature is not None and (drawn is None or abs(drawn - signature) > 1e-9):
+        raise NoiseFailed(f"the noise deck drew another die: signature {drawn} against {signature}")
     dotnoise = [figure(points, densities, index) for index in range(len(points_at))]
-    buses = [buses_sigma(temp, points[index]["cbus"]) for index, (_, temp, _) in enumerate(points_at)]
+    buses = [bus_sigma(temp) for _, temp, _ in points_at]
     step = noise_step(window(points, calibrate)[1])
     sigmas, _ = sizing(core, points, densities, calibrate, step)
     guess = GUESS * dotnoise[calibrate]
-    edge = points[calibrate]["te"]
-    trials = noisy_run(core, name, points_at[calibrate], code, step, [("latch", sigmas, 0.0, guess, decisions)], quiet,
-                       edge, bus)[1]["latch"]
+    trials = noisy_run(core, name, points_at[calibrate], code, step, [("latch", sigmas, 0.0, guess, decisions)], quiet)[1]["latch"]
     try:
         _, transient, error = probit(trials)
     except NoiseFailed as failure:
         # rare with the staircases (noise far below the guess): once more at half the guess
         print(f"noise: {failure}; {decisions} more decisions at half the guess")
         trials += noisy_run(core, f"{name}_more", points_at[calibrate], code, step,
-                            [("latch", sigmas, 0.0, guess / 2, decisions)], quiet, edge, bus)[1]["latch"]
+                            [("latch", sigmas, 0.0, guess / 2, decisions)], quiet)[1]["latch"]
         _, transient, error = probit(trials)
         decisions *= 2
     ratio = transient / dotnoise[calibrate]
@@ -857,8 +757,7 @@ def estimate(conditions, levels, code=CODE, calibrate=0, decisions=CALIBRATION, 
         latch_part = ratio * dotnoise[index]
         totals.append(math.sqrt(latch_part ** 2 + 2 * buses[index] ** 2))
         print(f"noise: {vdd} V {temp} C level {level * 1e3:.0f} mV: latch {latch_part * 1e6:.1f}, "
-              f"buses {math.sqrt(2) * buses[index] * 1e6:.1f} on {statistics.fmean(points[index]['cbus']) * 1e15:.2f} fF, "
-              f"total {totals[-1] * 1e6:.1f} uV rms")
+              f"buses {math.sqrt(2) * buses[index] * 1e6:.1f}, total {totals[-1] * 1e6:.1f} uV rms")
     return totals
 
 
@@ -874,15 +773,10 @@ def describe(core, name, point, found, temp):
 
 
 def main(argv):
-    """The bench at signoff's condition, at the die's replica level there, on the array's buses: optional
-    level=V in its place, bus=caps for kit capacitors (as estimate()'s decks), decisions=N (each of two sets)."""
+    """The bench at signoff's condition: optional level=V and decisions=N (each of two sets)."""
     options = dict(item.split("=", 1) for item in argv)
     where = spice.conditions()
-    if "level" in options:
-        level, cell = float(options["level"]), None
-    else:
-        level, = die.replica_levels([(where["vdd"], where["temp"])], name="noise_replica")
-        cell = replica_signature("noise_replica")
+    level = float(options["level"]) if "level" in options else input_level(where["process"], where["vdd"], where["temp"])
     count = int(options.get("decisions", DECISIONS))
     core = Core(netlist_text())
     print("noise: estimates, both: transient decisions with device noise sources sized from .noise, and the "
@@ -890,24 +784,18 @@ def main(argv):
     print(f"noise devices: {' '.join(core.noisy)}")
 
     condition = (where["vdd"], where["temp"], level)
-    bus_kind = options.get("bus", "array")
-    found, points, densities, quiet = point_run(core, "noise_point", [condition], bisect=0, bus=bus_kind)
-    same_die(found, cell=cell if bus_kind == "array" else None)
+    found, points, densities, quiet = point_run(core, "noise_point", [condition], bisect=0)
     span = window(points, 0)[1]
     step = noise_step(span)
     sigmas, dotnoise = sizing(core, points, densities, 0, step)
-    caps = points[0]["cbus"]
-    bus = buses_sigma(where["temp"], caps)
-    print(f"noise: level {level * 1e3:.2f} mV ({'given' if cell is None else 'the die replica level here'}); "
-          f"bus capacitance in the deck {caps[0] * 1e15:.2f} fF (v1), {caps[1] * 1e15:.2f} fF (v2), clock high, at the level; "
-          f"clkd falls {(points[0]['te'] - points[0].get('tc', float('nan'))) * 1e9:.3f} ns after clk")
+    bus = bus_sigma(where["temp"])
     for name in core.noisy:
         print("noise: " + describe(core, name, points[0], densities[0], where["temp"]) +
               f", source sigma {sigmas[name]:.4g} a {step * 1e12:.0f} ps step")
     dotnoise_all = math.sqrt(dotnoise ** 2 + 2 * bus ** 2)
     found, trials = noisy_run(core, "noise", condition, CODE, step,
                               [("latch", sigmas, 0.0, GUESS * dotnoise, count),
-                               ("all", sigmas, bus, GUESS * dotnoise_all, count)], quiet, points[0]["te"], bus_kind)
+                               ("all", sigmas, bus, GUESS * dotnoise_all, count)], quiet)
     # both sets inform the latch's sigma: the buses' variance is known and added in the second
     _, joint, joint_se = probit(trials["latch"] + trials["all"],
                                 [0.0] * len(trials["latch"]) + [2 * bus ** 2] * len(trials["all"]))
@@ -919,8 +807,7 @@ def main(argv):
         "noise_latch_uv": joint * 1e6, "noise_latch_se_uv": joint_se * 1e6,
         "noise_bus_uv": math.sqrt(2) * bus * 1e6,
         "noise_dotnoise_uv": dotnoise_all * 1e6, "noise_dotnoise_latch_uv": dotnoise * 1e6,
-        "latch_ratio": joint / dotnoise, "bus_cap_ff": statistics.fmean(caps) * 1e15,
-        "clk_to_clkd_ps": (points[0]["te"] - points[0].get("tc", float("nan"))) * 1e12}
+        "latch_ratio": joint / dotnoise}
     for tag in ("latch", "all"):
         try:
             mu, sigma, se = probit(trials[tag])
@@ -932,10 +819,8 @@ def main(argv):
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
     print(f"sig_cmp = {found.get('sig_cmp', float('nan'))}")
-    print(f"sig_cell = {found.get('sig_cell', float('nan'))}")
     print("noise: noise_uv, noise_latch_uv, noise_dotnoise_uv and the set figures are estimates; "
-          "noise_bus_uv is the charging estimate of the two buses on the capacitance measured in the deck "
-          "(physics, not a simulation), added to the "
+          "noise_bus_uv is the charging estimate of the two buses (physics, not a simulation), added to the "
           "second set's decisions as held sources; noise_uv and noise_latch_uv fit both sets (probit)")
     return 0
 
@@ -943,6 +828,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (spice.SimulationFailed, latch.MeasureFailed, die.DieFailed, NoiseFailed) as failure:
+    except (spice.SimulationFailed, latch.MeasureFailed, NoiseFailed) as failure:
         print(f"noise: {failure}", file=sys.stderr)
         sys.exit(1)

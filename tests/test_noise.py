@@ -102,19 +102,14 @@ def test_points_missing_or_garbled_fail():
         noise.parse_points(points_text(), 2)
 
 
-def falling(t, edge, supply):
-    return supply if t < edge - 0.05e-9 else 0.0 if t > edge + 0.05e-9 else supply * (edge + 0.05e-9 - t) / 0.1e-9
-
-
-def wave(edge=0.5e-9, split_at=5.0e-9, difference=1e-3, supply=1.2, lead=0.2e-9):
-    """clkd falls at edge, the bench's clock lead before it."""
+def wave(edge=0.5e-9, split_at=5.0e-9, difference=1e-3, supply=1.2):
     times = [k * 0.1e-9 for k in range(81)]
     rows = []
     for t in times:
+        clk = supply if t < edge - 0.05e-9 else 0.0 if t > edge + 0.05e-9 else supply * (edge + 0.05e-9 - t) / 0.1e-9
         split = 0.0 if split_at is None else max(0.0, 0.2 * (t - split_at + 2.5e-9) / 2.5e-9)
-        rows.append([t, falling(t, edge - lead, supply), falling(t, edge, supply), 0.6 + difference / 2,
-                     0.6 - difference / 2, split, t * 1e8, t * 1e8, t * 2e7, t * 2e7])
-    names = ["time", "v(clk)", "v(clkd)", "v(inp)", "v(inn)", "v(msplit)", "v(m_p)", "v(m_q)", "v(m_dn)", "v(m_dp)"]
+        rows.append([t, clk, 0.6 + difference / 2, 0.6 - difference / 2, split, t * 1e8, t * 1e8, t * 2e7, t * 2e7])
+    names = ["time", "v(clk)", "v(inp)", "v(inn)", "v(msplit)", "v(m_p)", "v(m_q)", "v(m_dn)", "v(m_dp)"]
     return {name: [row[column] for row in rows] for column, name in enumerate(names)}
 
 
@@ -122,7 +117,6 @@ def test_shape_reads_the_decisions():
     core = noise.Core(LATCH)
     point = noise.shape(core, wave(difference=-4e-3, split_at=6e-9), wave(difference=4e-3, split_at=5e-9), 1.2)
     assert point["te"] == pytest.approx(0.5e-9, abs=1e-12)
-    assert point["tc"] == pytest.approx(0.3e-9, abs=1e-12)
     assert point["ts"] == pytest.approx(5e-9 - 1.25e-9, abs=1e-12)
     assert point["kbus"] == pytest.approx(0.5)
     middle = 0.5e-9 + 0.5 * (point["ts"] - point["te"])
@@ -137,15 +131,8 @@ def test_shape_takes_the_side_that_decided_and_fails_on_neither():
     assert point["ts"] == pytest.approx(3.75e-9, abs=1e-12)
     with pytest.raises(noise.NoiseFailed, match="regenerate"):
         noise.shape(core, wave(split_at=None), wave(split_at=None), 1.2)
-    with pytest.raises(noise.NoiseFailed, match="clkd"):
+    with pytest.raises(noise.NoiseFailed, match="clock"):
         noise.shape(core, wave(edge=20e-9), wave(), 1.2)
-    # the edge is clkd's, not the bench's clock
-    late = noise.shape(core, wave(lead=2e-9, edge=2.5e-9, split_at=7e-9), wave(lead=2e-9, edge=2.5e-9, split_at=7e-9), 1.2)
-    assert (late["tc"], late["te"]) == pytest.approx((0.5e-9, 2.5e-9), abs=1e-12)
-    blind = wave()
-    del blind["v(clkd)"]
-    with pytest.raises(noise.NoiseFailed, match="clkd"):
-        noise.shape(core, blind, wave(), 1.2)
 
 
 def test_read_wave(tmp_path):
@@ -224,89 +211,14 @@ def test_core_without_pairs_fails():
         noise.Core(LATCH.replace(".subckt cmp_core", ".subckt other"))
 
 
-def test_bus_estimate_on_the_given_capacitance():
+def test_bus_estimate_and_levels():
     kt_c = 1.380649e-23 * 300.15 / 22e-15
-    assert noise.bus_sigma(27, 22e-15) == pytest.approx(math.sqrt((1 + 0.49) / 1.7 * kt_c / 2))
-    assert noise.bus_sigma(27, 44e-15) == pytest.approx(noise.bus_sigma(27, 22e-15) / math.sqrt(2))
-    both = noise.buses_sigma(27, (22e-15, 44e-15))
-    assert 2 * both ** 2 == pytest.approx(noise.bus_sigma(27, 22e-15) ** 2 + noise.bus_sigma(27, 44e-15) ** 2)
-    for bad in (0.0, -1e-15, float("nan")):
-        with pytest.raises(noise.NoiseFailed):
-            noise.bus_sigma(27, bad)
-
-
-def caps_text(p=30.6e-15, n=30.8e-15, index=0):
-    return f"cbus {index} p {p:.4e}\nother line\ncbus {index} n {n:.4e}\n"
-
-
-def test_caps_known_answer():
-    assert noise.parse_caps(caps_text(), 1) == {0: pytest.approx((30.6e-15, 30.8e-15))}
-    two = noise.parse_caps(caps_text() + caps_text(31e-15, 32e-15, 1), 2)
-    assert two[1] == pytest.approx((31e-15, 32e-15))
-
-
-def test_caps_missing_garbled_or_implausible_fail():
-    with pytest.raises(noise.NoiseFailed, match="condition 1"):
-        noise.parse_caps(caps_text(), 2)
-    with pytest.raises(noise.NoiseFailed, match="both buses"):
-        noise.parse_caps("cbus 0 p 3.0e-14\n", 1)
-    with pytest.raises(noise.NoiseFailed, match="garbled"):
-        noise.parse_caps(caps_text().replace("3.0800e-14", "3.08e-14x"), 1)
-    with pytest.raises(noise.NoiseFailed, match="outside"):
-        noise.parse_caps(caps_text(p=-3e-14), 1)
-    with pytest.raises(noise.NoiseFailed, match="outside"):
-        noise.parse_caps(caps_text(p=3e-12), 1)
-    with pytest.raises(noise.NoiseFailed, match="twice"):
-        noise.parse_caps(caps_text() + "cbus 0 n 3.1e-14\n", 1)
-
-
-def test_replica_signature(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "rep.log").write_text("sig_cell = -1.234500e+00\nreplica 0 0.43\n")
-    assert noise.replica_signature("rep") == pytest.approx(-1.2345)
-    with pytest.raises(noise.NoiseFailed, match="no log"):
-        noise.replica_signature("missing")
-    (tmp_path / "bad.log").write_text("sig_cell = x1.2\nreplica 0 0.43\n")
-    with pytest.raises(noise.NoiseFailed, match="sig_cell"):
-        noise.replica_signature("bad")
-
-
-def test_same_die():
-    noise.same_die({"sig_cmp": 1.5, "sig_cell": -2.0}, 1.5, -2.0)
-    noise.same_die({"sig_cmp": 1.5}, 1.5)
-    with pytest.raises(noise.NoiseFailed, match="sig_cell"):
-        noise.same_die({"sig_cmp": 1.5, "sig_cell": -2.1}, 1.5, -2.0)
-    with pytest.raises(noise.NoiseFailed, match="sig_cmp"):
-        noise.same_die({"sig_cell": -2.0}, 1.5, -2.0)
-
-
-def test_noise_starts_before_clkd_off_the_source_corners():
-    assert noise.noise_start(3e-9, 0.25e-9) == pytest.approx(3e-9 - 0.37 * 0.25e-9)
-    assert noise.noise_start(0.5e-9, 0.25e-9) == pytest.approx(noise.FALL[1] + 0.37 * 0.25e-9)
-
-
-def test_circuit_order(monkeypatch):
-    monkeypatch.setattr(noise.spice, "head", lambda blocks: "* head " + " ".join(blocks))
-    text = noise.circuit(noise.Core(LATCH), 1.2, 0.44, step=0.25e-9, start=2.6e-9)
-    instances = [line.split() for line in text.splitlines() if line[:1].lower() == "x"]
-    names = [words[0] for words in instances]
-    assert names.index("xcore") < names.index("xarray") < names.index("xsr")
-    assert names[-1] == "xdly"
-    core = instances[names.index("xcore")]
-    assert core[3] == "clkd" and core[1:3] == ["inp", "inn"]
-    array = instances[names.index("xarray")]
-    # ch0..ch31, chr, tg low; tgb from the array; fl and test low; v1 v2 on the latch's inputs
-    assert len(array) == 43 and array[1:35] == ["vss"] * 34 and array[35] == "tgb"
-    assert array[36:] == ["vss", "vss", "inp", "inn", "vdd", "vss", "puf_array"]
-    dly = instances[-1]
-    assert dly[1:4] == ["clk", "clkd", "clk"] and dly[-5:] == ["tgb", "vss", "vdd", "vss", "clk_dly"]
-    assert "cbp" not in text and "trrandom(2 2.5000e-10 2.6000e-09 1 0)" in text
-    caps = noise.circuit(noise.Core(LATCH), 1.2, 0.44, bus="caps")
-    names = [line.split()[0] for line in caps.splitlines() if line[:1].lower() == "x"]
-    assert "xarray" not in names and names.index("xcore") < names.index("xcbp") and names[-1] == "xdly"
-    assert "vtgb tgb 0 dc 1.2" in caps
+    assert noise.bus_sigma(27) == pytest.approx(math.sqrt((1 + 0.49) / 1.7 * kt_c / 2))
+    assert noise.input_level("tt", 1.2, 27) == 0.44
+    assert noise.input_level("ss", 1.08, -25) == 0.13
+    assert noise.input_level("ff", 1.08, 27) == 0.59
     with pytest.raises(noise.NoiseFailed):
-        noise.circuit(noise.Core(LATCH), 1.2, 0.44, bus="ideal")
+        noise.input_level("sf", 1.2, 27)
 
 
 def test_noise_step_on_the_grid():
@@ -350,18 +262,3 @@ def test_core_reads_an_extraction_either_way_round():
     assert "x3 xlatch_tail inp d_x3 vdd sg13_lv_pmos" in text
     assert "x5 p xlatch_dp d_x5 vdd sg13_lv_pmos" in text
     assert "cw0 inp vss 1e-15" in text
-
-
-def test_capacitance_drives_one_bus_at_a_time():
-    script = noise.Script(noise.Core(LATCH), 1.2, bus="caps")
-    assert not any("sig_cell" in line for line in script.lines)
-    script.capacitance(3, 0.41)
-    lines = script.lines[script.lines.index("save v(inp) v(inn) i(vqp) i(vqn)"):]
-    omega = 2 * math.pi * noise.CAP_FREQ
-    p = lines.index("alter vinp acmag = 1")
-    assert lines[p + 1] == "alter vinn acmag = 0" and lines[p + 2].startswith("ac lin 1 ")
-    assert lines[p + 3] == f"let cb = imag(i(vqp) / v(inp)) / {omega:.6e}" and lines[p + 4] == "echo cbus 3 p $&cb"
-    n = lines.index("alter vinn acmag = 1")
-    assert lines[n + 3].startswith("let cb = imag(i(vqn) / v(inn))") and lines[n + 4] == "echo cbus 3 n $&cb"
-    assert lines[-3:] == ["alter vinp acmag = 1", "alter vinn acmag = 0", "delete all"]
-    assert any("sig_cell" in line for line in noise.Script(noise.Core(LATCH), 1.2).lines)
