@@ -27,40 +27,47 @@ reads each pair at the trim code plus and minus seven steps for enrolment maskin
 ## Results
 
 <!-- results: written by tools/results_table.py from signoff's spec/table.md; do not edit by hand -->
-From `signoff run signoff/sawgrass.toml` at commit c33f47f, 2026-12-25 08:28 UTC: verdict SIGNOFF OPEN.
+From `signoff run signoff/sawgrass.toml` at commit 1320e56, 2026-12-25 17:14 UTC: verdict SIGNOFF FAIL.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | one whole-circuit transient trims, enrols and reads a die; bits and trim code that differ from the combined benches of the same die | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| as function_tt, at every corner | at most 0 | 1 | bits | fast sample 1 | 0 | 1 | missed on the schematic |
-| unmasked bits of a die that flip at any supply and temperature after enrolment at 27 C and 1.2 V; a mean of 0.25 over eight dies is 2 bits of 256 | at most 0.25 | 0 | bits per die | tt, mean of 8 samples | 0 | 0 | met on the schematic |
-| pairs masked at enrolment (answers differ at the trim code plus and minus seven steps), mean over eight dies | at most 25 | 19.531 | % | tt, mean of 8 samples | 18.75 | 19.531 | met on the schematic |
-| stretch: masked fraction, mean over eight dies | at most 15 | 19.531 | % | tt, mean of 8 samples | 18.75 | 19.531 | missed on the schematic (stretch) |
-| \|(V1-V2) at the sampling edge minus (V1-V2) after 1 us of evaluation\| | at most 2 | 1.9946 | mV | slow sample 1 | 1.2731 | 1.9946 | met on the schematic |
-| \|comparator offset\| with the code trimmed at 27 C and 1.2 V at the sample's process, read at each supply and temperature | at most 4 | 2.9375 | mV | fast temp=85 vdd=1.32 sample 8 | 0.0625 | 2.9375 | met on the schematic |
-| from the flush line crossing VDD/2 at the far end of the array until V1 and V2 are both below 10 mV | at most 5 | 0.6414 | ns | slow | 0.4429 | 0.6414 | met on the schematic |
-| analog supply power reading one pair every cycle at 10 MHz with 50 ns evaluation (1 pJ per bit) | at most 10 | 5.9962 | uW | tt | 5.9962 | 5.9962 | met on the schematic |
-| analog supply current with all challenges low and the clock stopped, taken from a transient | at most 100 | 34.198 | nA | fast | 34.198 | 34.198 | met on the schematic |
-| mean inter-die Hamming distance over 500 model dies, with the model's parameters from block simulations at this corner | at least 45, at most 55 | 49.994 | % | fast | 49.994 | 49.998 | met on the schematic |
-| worst over pairs of \|dV(model) - dV(transistors)\| / max(2 mV, 10% of \|dV(transistors)\|), same dies | at most 1 | 0.7841 |  | tt sample 2 | 0.6308 | 0.7841 | met on the schematic |
+| as function_tt, at every corner | at most 0 | 2 | bits | fast sample 1 | 0 | 2 | missed on the schematic |
+| unmasked bits of a die that flip at any supply and temperature after enrolment at 27 C and 1.2 V; a mean of 0.25 over eight dies is 2 bits of 256 | at most 0.25 |  | bits per die |  |  |  | not measured |
+| pairs masked at enrolment (answers differ at the trim code plus and minus seven steps), mean over eight dies | at most 25 |  | % |  |  |  | not measured |
+| stretch: masked fraction, mean over eight dies | at most 15 |  | % |  |  |  | not measured (stretch) |
+| \|(V1-V2) at the sampling edge minus (V1-V2) after 1 us of evaluation\| | at most 2 | 2.3686 | mV | slow sample 1 | 1.3946 | 2.3686 | missed on the schematic |
+| \|comparator offset\| with the code trimmed at 27 C and 1.2 V at the sample's process, read at each supply and temperature | at most 4 | 3.1875 | mV | tt temp=-25 vdd=1.32 sample 1 | 0.0625 | 3.1875 | met on the schematic |
+| from the flush line crossing VDD/2 at the far end of the array until V1 and V2 are both below 10 mV | at most 5 | 0.6506 | ns | slow | 0.2855 | 0.6506 | met on the schematic |
+| analog supply power reading one pair every cycle at 10 MHz with 50 ns evaluation (1 pJ per bit) | at most 10 | 4.8111 | uW | tt | 4.8111 | 4.8111 | met on the schematic |
+| analog supply current with all challenges low and the clock stopped, taken from a transient | at most 100 | 34.121 | nA | fast | 34.121 | 34.121 | met on the schematic |
+| mean inter-die Hamming distance over 500 model dies, with the model's parameters from block simulations at this corner | at least 45, at most 55 |  | % |  |  |  | not measured |
+| worst over pairs of \|dV(model) - dV(transistors)\| / max(2 mV, 10% of \|dV(transistors)\|), same dies | at most 1 | 0.7823 |  | tt sample 2 | 0.6266 | 0.7823 | met on the schematic |
 | failed checks of the self-checking Icarus bench of the trim FSM around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | logic outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 12.934 | ns | tt | 12.934 | 12.934 | met |
 | worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.0067 | ns | tt | 0.0067 | 0.0067 | met |
-| from the last line's fall (the selected CH at the cells, CHR, chrb at VDD/2) to the latch's clock at VDD/2, reads and test cycles with the logic on time and 1 ns late; the least of the four | at least 0.3 | 0.9664 | ns | fast temp=-25 | 0.9664 | 3.2575 | met on the schematic |
+| from the last line's fall (the selected CH at the cells, CHR, the test gates' tgb at VDD/2) to the latch's clock at VDD/2, reads and test cycles with the logic on time and 1 ns late; the least of the four | at least 0.3 | 1.2207 | ns | fast temp=-25 | 1.2207 | 4.0406 | met on the schematic |
+| how far below ground the latch takes a bus beyond FL's own kick: the whole macro reading pair 0 every cycle (ch_en = sel & clk by kit and2 cells), each bus's minimum from the last clk rise at VDD/2 to the sampling edge (clk falling through 0.9 VDD), subtracted from the same minimum in a deck of the same die with the latch held in reset and fl_drv's decision inputs replaying the running deck's output edges through kit buffers; the larger of the two buses (positive: the latch adds excursion) | at most 20 | -0.81 | mV | fast | -1.82 | -0.81 | met on the schematic |
+| largest \|(V1-V2) of the whole-circuit transient - (V1-V2) of the array deck\| at the sampling edge over the 96 reads of a die (every pair at code + 7, code - 7 and code, latch running), against die.read_array at the same condition (latch held in reset: the deck of enrolment, settle's start and the chip bench's reference) | at most 0.1 | 0.137 | mV | tt sample 2 | 0.064 | 0.137 | missed on the schematic |
+| \|transient - array deck\| delay from the selected CH's half rise to FL's fall at the array's far end (VDD/2), each the mean over the 32 reads of the die's response (one read's delay scatters with the time step) | at most 0.05 | 0.3431 | ns | slow sample 1 | 0.3315 | 0.3431 | missed on the schematic |
 <!-- end results -->
 
-The table comes from the clean-clone run of commit c33f47f (`bash .ci/run` with an empty HOME,
-2026-12-25, 71 minutes on 8 cores and 553 core-minutes, `docs/records/ci_cost.md`): SIGNOFF OPEN on
-`signoff/sawgrass.toml` and SIGNOFF PASS on `signoff/cmp_core.toml`, whose drawn core is extracted
-and simulated in every row here too. The commits after it change documents, the text of pending rows
-and of a row's description, add the project's own trim_step item, and tidy the generator of the flush,
-power, standby and line-fire decks, whose decks come out byte for byte the same. Every row is met except function: fast die 1 trims to code 26 where the
-search through the same die's test path gives 25, and one answer differs by more than a step from its
-level; it stays in `signoff/pending` with its figures. The line_fire row (last in the table) and the
-drawn core's decision row (5.15 to 11.05 ns against 25 ns, in `signoff/cmp_core.toml`) are the
-project's own. The stretch row on the masked fraction is missed, and the planted faults
+The table comes from the clean-clone run of commit 1320e56 (`bash .ci/run` with an empty HOME,
+2026-12-25, 92 minutes on 8 cores and 718 core-minutes, `docs/records/ci_cost.md`): SIGNOFF FAIL on
+`signoff/sawgrass.toml` and SIGNOFF PASS on `signoff/cmp_core.toml`, whose drawn core is extracted and
+simulated in every row here too. flips, masked and uniqueness gave no value there: that commit's noise
+bench failed on 9 of 24 enrolment dies and in the hd bench at the kit's fs and sf corners
+(`docs/failures.md`). The commits after it put the noise bench back to its earlier version, drive the
+array deck's FL decision from the clock's inverse, and change documents; flips, masked and uniqueness
+were rerun on their own after that (below), not in a whole clean-clone run. Of the rows that ran,
+function, settle, running_dv and running_fl are missed and listed in `signoff/pending` with their
+causes: the latch's reset now waits for FL, so the buses start from FL's own kick (the kick row), and
+the benches measured against the running circuit show where the array deck, the settle deck, the
+search through the test path and the latch decks still start elsewhere. The stretch row on the
+masked fraction was not measured there. line_fire, kick, running_dv and running_fl are the project's
+own rows, as is the drawn core's decision row (in `signoff/cmp_core.toml`). The planted faults
 (cell_bulk_on_source, majority_two_of_five, tail_gate_on_dn, reset_on_wrong_node) were each caught.
 The "schematic" in the status column names the array and drivers; cmp_core is its extraction.
 Nothing here is signed off.
@@ -89,14 +96,13 @@ Records too long for CI are make targets whose output is committed with its gene
 | `make plots RUN=build/signoff` | the datasheet's plots in `docs/`, from a finished sign-off run's folders, with matplotlib in a venv of its own |
 
 The whole-circuit transient of die 1 at the typical corner (the run that `make die` makes) gave trim
-code 26, the code of the search through the same die's test path, the mask
-`00001111000000000110000000010010` (pairs 4 to 7, 17, 18, 27 and 30 masked, pair 0 first) and the
-response `10011101000011111001010110011011`, with no error against the combined benches; die 2 gave
-code 26, the mask `00010100000000000010000000000100` and the response
-`01011110011001001110111010011110`, also with no error. Each transient took 33 minutes beside five
-others (`signoff sim signoff/sawgrass.toml chip --corner tt --samples 2`, 2026-12-25). Die 1's mask
-and response are those that the first drawn core gave on 2026-12-24, before the latch's input pair,
-its clock and the test gates changed.
+code 26, one above the search through the same die's test path (25, `signoff/pending`, bench_start),
+the mask `00001111000000000110000000010010` (pairs 4 to 7, 17, 18, 27 and 30 masked, pair 0 first)
+and the response `10011101000011111001010110011011`, with no error against the combined benches; die 2
+gave code 26 (the path's 25), the mask `00010100000000000010000000000100` and the response
+`01011110011001001110111010011110`, also with no error. Each transient took 39 to 40 minutes in the
+clean-clone run of commit 1320e56 (2026-12-25). The masks and responses are those of the earlier
+landings, before the latch's reset moved into the low phase.
 
 ## Documents
 

@@ -115,7 +115,7 @@ and the SR latch are schematics with junction areas and estimated wire loads.
 | logic after the kit's OpenROAD flow | 0 routing violations, setup slack 12.93 ns (slow), hold slack 0.0067 ns (fast), 5 % derate | flow, `signoff sim signoff/sawgrass.toml flow` (2026-12-24) |
 | pair σ of V1 − V2 | 44.6 and 39.6 mV (tt, dies 1 and 2) | enrol, `signoff sim signoff/sawgrass.toml enrol --corner tt --samples 2` (2026-12-25) |
 | masked pairs | 25.0 and 12.5 % (tt, dies 1 and 2), no flips | enrol, same run |
-| latch and bus noise, input-referred, transient estimate | 0.50 mV (tt), 0.48 mV (slow), 0.60 mV (fast), each ±13 to 16 % (one standard error); the .noise figure beside it 0.52, 0.46 and 0.58 mV | noise, `signoff sim signoff/sawgrass.toml noise --corner tt,slow,fast --samples 0` (2026-12-25, nominal die): at the die's replica level (412, 105 and 721 mV), on puf_array's own buses (31.2, 32.5 and 30.1 fF measured in the deck), the latch clocked through clk_dly |
+| latch and bus noise, input-referred, transient estimate | 0.62 mV (tt), 0.49 mV (slow), 0.71 mV (fast), each ±15 % | noise, `signoff sim signoff/sawgrass.toml noise --corner tt` and slow, fast (2026-12-24); the .noise figure beside it is 0.55 to 0.62 mV, on the first drawn core (2.4/1.5 µm input pair); not rerun since |
 
 Both noise figures are estimates: ngspice has no periodic noise analysis, and its devices are silent
 in a transient, so the noise bench adds seeded sources sized from .noise at the integration point and

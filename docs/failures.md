@@ -458,3 +458,15 @@ nine conditions on each of its 24 dies. The deck keeps the resistors and FL from
 timing gap stays listed (`signoff/pending`, running_fl). A 0.4 ns cap in place of 1 ns brought fast
 die 1's reads from 0.09 to 0.03 mV of the transient's for 1.35 times the time, and reltol 1e-4 moved
 them by under 0.01 mV for 1.6 times.
+
+## The noise bench on the array's buses broke the enrolment and the model at the skewed corners
+A version of the noise bench took its level from the die's replica level, sat the latch on
+puf_array's own buses and clocked it through clk_dly. In the clean-clone run of commit 1320e56 its
+operating points needed ngspice's gmin stepping, and the note that ngspice prints for it on standard
+error landed inside a line that the bench prints on standard output ("dens 4 x4 6.391E-10
+9.0495ENote: Starting dynamic gmin stepping"), so the enrolment's noise estimate failed on 9 of 24
+dies; the hd bench's model deck with it stopped with 'timestep too small' at the kit's fs (85 °C,
+1.32 V) and sf (−25 °C, 1.08 V) corners, on a node of the latch. The bench is back to its earlier
+version, whose level table, 22 fF bus and inverter clock stay listed (`signoff/pending`,
+noise_level); a later version must read ngspice's standard error apart from its figures and start
+from an operating point that converges at every corner.

@@ -33,7 +33,7 @@ The sign-off run named as "the sign-off run" is the one of the README's table of
 | entry | fix in the design | test or run | state |
 |---|---|---|---|
 | DR-13 test switches at fast | CMOS transmission gates of 0.3/0.13 µm lv devices, their complement made in puf_array by an hv inverter; clk_dly holds the latch's firing until both gates are off | the array deck prints `test_dv_mv`, `v1_vrep_mv` and `v2_vrep_mv` at the sampling edge in test mode at every condition; a test-mode copy of the flush deck prints chr and chrb as the tail turns on | the gates conduct: V1 − V2 in test mode under 0.27 mV and each bus within 1.2 mV of vrep at fast (enrol, fast dies 1 and 2, 2026-12-24); chrb is at the supply and chr at ground when the tail turns on, 0.40 to 1.37 ns after chrb crosses half the supply, at every corner; row function at fast is under DR-5 |
-| DR-14 latch noise | transient estimate: seeded trrandom sources sized from .noise in a real decision, σ from the fraction of ones; bus charging noise added; the .noise figure printed beside it | noise bench at each corner; the enrolment judge draws from the same estimate at each condition | shown as estimates: 0.50, 0.48 and 0.60 mV rms at tt, slow and fast, beside 0.52, 0.46 and 0.58 mV from .noise, at the die's replica level, on puf_array's buses (31.2, 32.5 and 30.1 fF measured in the deck) with the latch clocked through clk_dly (`signoff sim signoff/sawgrass.toml noise --corner tt,slow,fast --samples 0`, 2026-12-25; 0.62, 0.49 and 0.71 mV before, at the architecture's levels on 22 fF); no row reads the noise bench, so CI does not run it |
+| DR-14 latch noise | transient estimate: seeded trrandom sources sized from .noise in a real decision, σ from the fraction of ones; bus charging noise added; the .noise figure printed beside it | noise bench at each corner; the enrolment judge draws from the same estimate at each condition | shown as estimates: 0.62, 0.49 and 0.71 mV rms at tt, slow and fast, beside 0.60, 0.55 and 0.62 mV from .noise (`signoff sim signoff/sawgrass.toml noise`, 2026-12-24); no row reads the noise bench, so CI does not run it; a version at the die's replica level, on the array's buses and clocked through clk_dly was taken out again, since its operating points needed gmin stepping and its model deck stopped at the kit's fs and sf corners in the clean-clone run of commit 1320e56 (open, noise_level) |
 | DR-15 offset at the real level | the trim bench searches at the die's replica level at 27 °C and 1.2 V and reads at the replica level of the row's condition, from one array deck of the same die | trim bench prints `level_trim_mv` and `level_read_mv` beside `vos_mv` | shown: levels of 235 to 250, 387 to 403 and 531 to 550 mV at ss, tt and ff at 27 °C and 1.2 V on the drawn core, 715 mV at fast, 85 °C, 1.32 V on the schematic (trim runs of 2026-12-24 named in docs/failures.md) |
 | DR-16 step and span at the real level | input pair 2.4/1.5 µm, DAC units 0.15/0.19 µm, no integration MIM: the drawn wiring of p and q is the integration capacitance | trim bench prints `step_mv` and `span_mv` at the replica level | on the drawn core 1.31 to 1.34 mV (ss), 1.28 to 1.32 mV (tt), 1.18 to 1.23 mV (ff) on two dies (DR-1's run): mostly inside 1.25 mV ± 5 %, with one die at ss and one at ff just outside; open |
 | DR-17 flush before the decision | FL = NOR(clk, NOR(outp, outn)): the flush is released by the decision | flush bench prints `fl_margin_ns` (outputs split to FL rising) at every corner and hot at each supply | shown: FL rises 0.45 to 0.83 ns after the first output crosses half the supply, at tt, slow, fast and hot at each supply (flush runs of 2026-12-24); the array and settle decks hold the latch in reset for cost and take FL from fl_drv on a replayed decision (DR-31) |
