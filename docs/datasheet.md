@@ -102,13 +102,13 @@ and the SR latch are schematics with junction areas and estimated wire loads.
 | raw offset (threshold at code 31.5), 27 °C, 1.2 V | 5.9 and 6.9 mV (ss), 5.6 and 6.4 mV (tt), 5.1 and 5.9 mV (ff); +3.9 mV on the nominal die, −2.4 mV on its schematic (`signoff/pending`, drawn_offset) | same run, and `--samples 0` with and without `--schematic` |
 | residual after the core's own search | −0.44 to +0.56 mV | same run |
 | trimmed offset over the 3 × 3 grid at the code of the test path | 0.06 to 2.44 mV at ss and ff, two dies each (the largest at ss, 85 °C, 1.32 V) | trim, the run of the fast replica level's row |
-| flush time after FL crosses half the supply | 0.44 and 0.49 ns (fast, tt) | flush, `signoff sim signoff/sawgrass.toml flush power standby --corner tt,fast` (2026-12-25) |
-| FL rising after the first output crosses half the supply | 0.39 and 0.49 ns (fast, tt) | flush, same run |
-| latch decision with the inputs tied (a near-tie), from clk's fall | 9.6 ns (tt), 12.4 ns (fast) | flush, same run |
-| analog power, one read a cycle | 6.00 µW (tt) | power, same run |
-| standby current | 34.2 nA (fast, 85 °C, 1.32 V) | standby, same run |
-| latch fires after the last line falls / resets after FL rises | 1.22 to 4.04 ns (least at fast), the logic on time or 1 ns late / 0.23 to 0.77 ns | linefire, `signoff sim signoff/sawgrass.toml linefire --corner tt,slow,fast --at temp=-25,27,85` (2026-12-25) |
-| each bus's least level after clk rises (FL's own kick), with the latch running / what the latch adds | −165 mV (tt), −137 mV (slow), −185 mV (fast), −176 mV (fs, 85 °C, 1.32 V), −140 mV (sf, −25 °C, 1.08 V) / −0.8 to −1.8 mV | kick, `signoff sim signoff/sawgrass.toml kick --corner tt,slow,fast,fs_hot,sf_cold` (2026-12-25, nominal die) |
+| flush time after FL crosses half the supply | 0.29 to 0.65 ns (fast to slow; 0.35 and 0.52 ns at fs, 85 °C, 1.32 V and sf, −25 °C, 1.08 V) | flush, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
+| FL rising after the first output crosses half the supply | 0.44 to 0.92 ns (fast to slow; 0.50 ns at fs, 0.70 ns at sf) | flush, same run |
+| latch decision with the inputs tied (a near-tie), from clk's fall | 10.1 ns (tt), 11.3 ns (slow), 13.0 ns (fast), 14.5 ns (fs, 85 °C, 1.32 V), 8.5 ns (sf, −25 °C, 1.08 V) | flush, same run |
+| analog power, one read a cycle | 4.81 µW (tt) | power, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
+| standby current | 34.1 nA (fast, 85 °C, 1.32 V) | standby, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
+| latch fires after the last line falls / resets after FL rises | 1.22 to 4.04 ns (least at fast, −25 °C), the logic on time or 1 ns late / 0.23 to 0.77 ns | linefire, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
+| each bus's least level after clk rises (FL's own kick), with the latch running / what the latch adds | −165 mV (tt), −137 mV (slow), −185 mV (fast), −176 mV (fs, 85 °C, 1.32 V), −140 mV (sf, −25 °C, 1.08 V) / −0.8 to −1.8 mV | kick, nominal die, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
 | latch tail above the buses as FL falls through the flush devices' threshold; selected CH at 90 % after clk rises | 383 mV and 3.07 ns (tt), 435 mV and 1.80 ns (slow), 327 mV and 3.26 ns (fast), 386 mV and 4.22 ns (fs), 372 mV and 1.24 ns (sf) | kick, same run |
 | decision 2 mV from the threshold, from clkd's fall, at the replica level | 7.1 and 7.4 ns (tt), 6.4 and 6.5 ns (ss, −25 °C, 1.08 V), 9.8 and 10.6 ns (ff, 85 °C, 1.32 V), 10.4 and 11.2 ns (fs, 85 °C, 1.32 V), 8.2 and 8.8 ns (fs, −25 °C, 1.08 V), 6.0 and 6.2 ns (sf, 85 °C, 1.32 V), 5.1 and 5.3 ns (sf, −25 °C, 1.08 V) | decision, `signoff run signoff/cmp_core.toml` (2026-12-25), dies 1 and 2 |
 | DAC linearity at the replica level | monotonic, worst DNL −0.49 steps (at the MSB), worst INL 0.27 steps | `make record-dac`, `docs/records/dac_linearity.md` (2026-12-25) |
