@@ -29,9 +29,6 @@ HIGH = 50e-9
 START = 20e-9
 EDGE = 0.15e-9
 MARGIN = 7
-# the replayed decision: up 2 ns after the clock's fall, down 5 ns after it, once FL has risen (as the
-# latch's outputs fall when its reset follows FL); FL then holds itself until clk's rise
-DECIDE = (2e-9, 5e-9)
 # sel changes this long after the clock's fall, as the logic's registers do
 SEL_DELAY = 0.2e-9
 # V1 - V2 is taken as the clock starts to fall (90 % of the supply), before the latch's tail conducts: from
@@ -63,15 +60,6 @@ def _selects(k, level="{vdd}"):
     on = max(START + k * PERIOD - (PERIOD - HIGH), EDGE) + SEL_DELAY
     off = START + k * PERIOD + HIGH + SEL_DELAY
     return f"pwl(0 0 {on:.4e} 0 {on + EDGE:.4e} {level} {off:.4e} {level} {off + EDGE:.4e} 0)"
-
-
-def _decisions(falls, level="{vdd}"):
-    """PWL points of the replayed decision: a pulse DECIDE after each listed clock fall."""
-    points = ["0 0"]
-    for fall in falls:
-        up, down = fall + DECIDE[0], fall + DECIDE[1]
-        points += [f"{up:.4e} 0", f"{up + EDGE:.4e} {level}", f"{down:.4e} {level}", f"{down + EDGE:.4e} 0"]
-    return "pwl(" + " ".join(points) + ")"
 
 
 def array_deck(conditions, pairs=PAIRS, starts=False):
