@@ -19,8 +19,8 @@ PAIRS = 32
 # one cycle in test mode: a second moved the level by under 20 uV
 REPLICA_CYCLES = 1
 # 50 ns of evaluation as in operation; the latch is held in reset as the buses' load. fl_drv gets a
-# decision at each clock fall, so FL is set, held by its own latch and cleared by clk's rise as in the
-# circuit, and the low phase is cut to 10 ns (the buses are below 10 mV within 1 ns
+# decision replayed through kit buffers (DECIDE), so FL is set, held by its own latch and cleared by
+# clk's rise as in the circuit, and the low phase is cut to 10 ns (the buses are below 10 mV within 1 ns
 # of FL rising at every corner, flush bench).
 # Deciding in the deck cost five times the run time (up to 35 ns a decision at fast, 85 C, with a 0.5 ns
 # step); the flush after the real decision is shown by the flush bench and the whole-circuit transient
@@ -29,6 +29,9 @@ HIGH = 50e-9
 START = 20e-9
 EDGE = 0.15e-9
 MARGIN = 7
+# the replayed decision: up 2 ns after the clock's fall, down 5 ns after it, once FL has risen (as the
+# latch's outputs fall when its reset follows FL); FL then holds itself until clk's rise
+DECIDE = (2e-9, 5e-9)
 # sel changes this long after the clock's fall, as the logic's registers do
 SEL_DELAY = 0.2e-9
 # V1 - V2 is taken as the clock starts to fall (90 % of the supply), before the latch's tail conducts: from
@@ -62,6 +65,15 @@ def _selects(k, level="{vdd}"):
     return f"pwl(0 0 {on:.4e} 0 {on + EDGE:.4e} {level} {off:.4e} {level} {off + EDGE:.4e} 0)"
 
 
+def _decisions(falls, level="{vdd}"):
+    """PWL points of the replayed decision: a pulse DECIDE after each listed clock fall."""
+    points = ["0 0"]
+    for fall in falls:
+        up, down = fall + DECIDE[0], fall + DECIDE[1]
+        points += [f"{up:.4e} 0", f"{up + EDGE:.4e} {level}", f"{down:.4e} {level}", f"{down + EDGE:.4e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def array_deck(conditions, pairs=PAIRS, starts=False):
     """Deck body reading the first `pairs` pairs once at each (vdd, temp) in turn, on one mismatch draw.
 
@@ -77,11 +89,8 @@ def array_deck(conditions, pairs=PAIRS, starts=False):
     lines += ["xchr chr_en chr vdd 0 ch_drv", "xfl clk decided lo fl vdd 0 fl_drv",
               "* supplies", f".param vread={vdd}", "vdd vdd 0 {vread}", "vdig vdig 0 {vread}",
               "* drive through kit buffers", "xblo lo 0 vdig 0 sg13g2_buf_1", "xbclkl clkl vdig vdig 0 sg13g2_buf_1",
-              "* fl_drv's decision input: the clock's inverse through a kit inverter, as outp (outn held low), a",
-              "* decision at each fall; fl_drv sets FL, holds it and clears it at clk's rise through its own nor as",
-              "* in the circuit, where x is low then too. a replayed decision 2 ns after the fall cost a sixth more",
-              "* run time for its breakpoints and moved V1 - V2 by under 0.01 mV (fast die 1, hand runs, 2026-12-25)",
-              "xbdecided decided clk vdig 0 sg13g2_inv_1",
+              "* fl_drv's decision input: a decision in each low phase, as outp (outn held low)",
+              "xbdecided decided sdecided vdig 0 sg13g2_buf_1",
               "xbclk clk sclk vdig 0 sg13g2_buf_1", "xbtest test stest vdig 0 sg13g2_buf_1"]
     first = START + pairs * PERIOD - (PERIOD - HIGH) / 2
     # a select line's driver is a 2 kohm poly resistor. kit and2 cells on the clock net with a port's buffer
@@ -92,7 +101,8 @@ def array_deck(conditions, pairs=PAIRS, starts=False):
     lines += ["xbchr chr_en schr vdig 0 sg13g2_buf_1"]
     # the clock starts high: with it low the operating point fails at slow (latch - fl - buses loop)
     lines += ["vclk sclk 0 " + _pulses(range(pairs + REPLICA_CYCLES), "{vread}", start_high=True),
-              f"vtest stest 0 pwl(0 0 {first:.4e} 0 {first + EDGE:.4e} {{vread}})"]
+              f"vtest stest 0 pwl(0 0 {first:.4e} 0 {first + EDGE:.4e} {{vread}})",
+              "vdecided sdecided 0 " + _decisions([EDGE] + [START + k * PERIOD + HIGH for k in range(pairs + REPLICA_CYCLES)], "{vread}")]
     lines += ["vchr schr 0 " + _pulses(range(pairs, pairs + REPLICA_CYCLES), "{vread}")]
     lines += [f"ven{k} sen{k} 0 " + (_pulses([k], "{vread}") if k < pairs else "0") for k in range(PAIRS)]
     lines += [f'.include "{spice.KIT_STDCELLS}"']

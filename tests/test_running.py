@@ -73,11 +73,12 @@ def test_starts_missing_or_garbled_fails(case):
         die.parse_starts(starts_text(**case), [(1.08, -25)])
 
 
-def test_array_deck_gives_fl_drv_a_decision_at_each_fall(monkeypatch):
+def test_array_deck_replays_a_decision_into_fl_drv(monkeypatch):
     monkeypatch.setattr(die.spice, "head", lambda *args, **kwargs: "* head\n")
     deck = die.array_deck([(1.2, 27)], pairs=2, starts=True)
     assert "xfl clk decided lo fl vdd 0 fl_drv" in deck
-    assert "xbdecided decided clk vdig 0 sg13g2_inv_1" in deck
+    assert "xbdecided decided sdecided vdig 0 sg13g2_buf_1" in deck
+    assert "vdecided sdecided 0 pwl(" in deck
     assert "echo start 0 1 " in deck
     # the decks are prefixes of sawgrass_top: cmp_core, puf_array, the drivers, fl_drv
     order = [deck.index(name) for name in ("\nxcmp ", "\nxarray ", "\nxch0 ", "\nxch31 ", "\nxchr ", "xfl ")]

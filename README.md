@@ -59,8 +59,9 @@ The table comes from the clean-clone run of commit 1320e56 (`bash .ci/run` with 
 `signoff/sawgrass.toml` and SIGNOFF PASS on `signoff/cmp_core.toml`, whose drawn core is extracted and
 simulated in every row here too. flips, masked and uniqueness gave no value there: that commit's noise
 bench failed on 9 of 24 enrolment dies and in the hd bench at the kit's fs and sf corners
-(`docs/failures.md`). The commits after it put the noise bench back to its earlier version, drive the
-array deck's FL decision from the clock's inverse, and change documents; flips, masked and uniqueness
+(`docs/failures.md`). The commits after it put the noise bench back to its earlier version, give the model
+parameters' timing deck its FL decision from the clock's inverse through a kit inverter (its operating
+point failed at sf, −25 °C, 1.08 V with the replayed pulse), and change documents; flips, masked and uniqueness
 were rerun on their own after that (below), not in a whole clean-clone run. Of the rows that ran,
 function, settle, running_dv and running_fl are missed and listed in `signoff/pending` with their
 causes: the latch's reset now waits for FL, so the buses start from FL's own kick (the kick row), and
