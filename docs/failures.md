@@ -470,3 +470,13 @@ dies; the hd bench's model deck with it stopped with 'timestep too small' at the
 version, whose level table, 22 fF bus and inverter clock stay listed (`signoff/pending`,
 noise_level); a later version must read ngspice's standard error apart from its figures and start
 from an operating point that converges at every corner.
+
+## The FL decision's drive decided whether a deck's operating point converged
+With the latch held in reset and FL low at the start, the array deck's buses float on leakage, and
+ngspice's operating point then hangs on how fl_drv's decision input arrives. A pulse replayed after
+each clock fall left the model parameters' timing deck unsolved at the kit's sf corner (−25 °C,
+1.08 V; source stepping and the transient start both failed), and the clock's inverse through a kit
+inverter left the array deck unsolved at slow on dies 3 and 4 (hand runs of 2026-12-25). Each deck
+keeps the drive with which it converged at every corner run: the array deck the replayed pulse, the
+timing deck the inverter; both set FL at the clock's fall and clear it at its rise through fl_drv's
+own NOR, as the circuit does.
