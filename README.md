@@ -62,7 +62,9 @@ bench failed on 9 of 24 enrolment dies and in the hd bench at the kit's fs and s
 (`docs/failures.md`). The commits after it put the noise bench back to its earlier version, give the model
 parameters' timing deck its FL decision from the clock's inverse through a kit inverter (its operating
 point failed at sf, −25 °C, 1.08 V with the replayed pulse), and change documents; flips, masked and uniqueness
-were rerun on their own after that (below), not in a whole clean-clone run. Of the rows that ran,
+were rerun on their own after that, not in a whole clean-clone run: enrolment dies 1 to 4 at slow
+and fast with no flip and 18.75 and 19.53 % masked (`signoff sim signoff/sawgrass.toml enrol --corner
+slow,fast --samples 4`), and hd at all five corners, 49.99 to 50.00 % (2026-12-25). Of the rows that ran,
 function, settle, running_dv and running_fl are missed and listed in `signoff/pending` with their
 causes: the latch's reset now waits for FL, so the buses start from FL's own kick (the kick row), and
 the benches measured against the running circuit show where the array deck, the settle deck, the
