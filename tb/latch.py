@@ -156,6 +156,8 @@ def bench(supply, vcm, bus_kohm=40):
     # the latch's clock through clk_dly, as in sawgrass_top: it fires once the lines it watches have
     # fallen; the bus gates above, on clk, stand for the selected ch, the other lines are low. Last, so
     # the bench's own gates, resistors and capacitors keep their draws whatever clk_dly holds
+    # fl low: this latch resets at clk's rise, where the circuit's resets once FL holds the buses, so it
+    # decides from a start that the circuit never gives (signoff/pending, bench_start)
     lines.append("xdly clk clkd clk " + " ".join(["vss"] * 31) + " vss vdd vss vdd vss clk_dly")
     return "\n".join(lines) + "\n"
 
