@@ -105,7 +105,7 @@ and the SR latch are schematics with junction areas and estimated wire loads.
 | flush time after FL crosses half the supply | 0.29 to 0.65 ns (fast to slow; 0.35 and 0.52 ns at fs, 85 °C, 1.32 V and sf, −25 °C, 1.08 V) | flush, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
 | FL rising after the first output crosses half the supply | 0.44 to 0.92 ns (fast to slow; 0.50 ns at fs, 0.70 ns at sf) | flush, same run |
 | latch decision with the inputs tied (a near-tie), from clk's fall | 10.1 ns (tt), 11.3 ns (slow), 13.0 ns (fast), 14.5 ns (fs, 85 °C, 1.32 V), 8.5 ns (sf, −25 °C, 1.08 V) | flush, same run |
-| analog power, one read a cycle | 4.81 µW (tt) | power, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
+| analog power of sawgrass_top, one read a cycle | 4.81 µW (tt) | power, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
 | standby current | 34.1 nA (fast, 85 °C, 1.32 V) | standby, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
 | latch fires after the last line falls / resets after FL rises | 1.22 to 4.04 ns (least at fast, −25 °C), the logic on time or 1 ns late / 0.23 to 0.77 ns | linefire, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
 | each bus's least level after clk rises (FL's own kick), with the latch running / what the latch adds | −165 mV (tt), −137 mV (slow), −185 mV (fast), −176 mV (fs, 85 °C, 1.32 V), −140 mV (sf, −25 °C, 1.08 V) / −0.8 to −1.8 mV | kick, nominal die, the clean-clone sign-off run of commit 1320e56 (2026-12-25) |
@@ -116,6 +116,10 @@ and the SR latch are schematics with junction areas and estimated wire loads.
 | pair σ of V1 − V2 | 44.6 and 39.6 mV (tt, dies 1 and 2) | enrol, `signoff sim signoff/sawgrass.toml enrol --corner tt --samples 2` (2026-12-25) |
 | masked pairs | 25.0 and 12.5 % (tt, dies 1 and 2), no flips | enrol, same run |
 | latch and bus noise, input-referred, transient estimate | 0.62 mV (tt), 0.49 mV (slow), 0.71 mV (fast), each ±15 % | noise, `signoff sim signoff/sawgrass.toml noise --corner tt` and slow, fast (2026-12-24); the .noise figure beside it is 0.55 to 0.62 mV, on the first drawn core (2.4/1.5 µm input pair); not rerun since |
+
+The power figure and the specification's power row count the analog supply alone. puf_ctrl's own
+power is not included and has not been measured, and its flip-flops, the trim search's among them,
+are clocked in every cycle, reads included.
 
 Both noise figures are estimates: ngspice has no periodic noise analysis, and its devices are silent
 in a transient, so the noise bench adds seeded sources sized from .noise at the integration point and
