@@ -27,22 +27,22 @@ reads each pair at the trim code plus and minus seven steps for enrolment maskin
 ## Results
 
 <!-- results: written by tools/results_table.py from signoff's spec/table.md; do not edit by hand -->
-From `signoff run signoff/sawgrass.toml` at commit 1320e56, 2026-12-25 17:14 UTC: verdict SIGNOFF FAIL.
+From `signoff run signoff/sawgrass.toml` at commit e27ab8a, 2026-12-26 04:48 UTC: verdict SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | one whole-circuit transient trims, enrols and reads a die; bits and trim code that differ from the combined benches of the same die | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
 | as function_tt, at every corner | at most 0 | 2 | bits | fast sample 1 | 0 | 2 | missed on the schematic |
-| unmasked bits of a die that flip at any supply and temperature after enrolment at 27 C and 1.2 V; a mean of 0.25 over eight dies is 2 bits of 256 | at most 0.25 |  | bits per die |  |  |  | not measured |
-| pairs masked at enrolment (answers differ at the trim code plus and minus seven steps), mean over eight dies | at most 25 |  | % |  |  |  | not measured |
-| stretch: masked fraction, mean over eight dies | at most 15 |  | % |  |  |  | not measured (stretch) |
+| unmasked bits of a die that flip at any supply and temperature after enrolment at 27 C and 1.2 V; a mean of 0.25 over eight dies is 2 bits of 256 | at most 0.25 | 0 | bits per die | tt, mean of 8 samples | 0 | 0 | met on the schematic |
+| pairs masked at enrolment (answers differ at the trim code plus and minus seven steps), mean over eight dies | at most 25 | 19.531 | % | fast, mean of 8 samples | 18.359 | 19.531 | met on the schematic |
+| stretch: masked fraction, mean over eight dies | at most 15 | 19.531 | % | fast, mean of 8 samples | 18.359 | 19.531 | missed on the schematic (stretch) |
 | \|(V1-V2) at the sampling edge minus (V1-V2) after 1 us of evaluation\| | at most 2 | 2.3686 | mV | slow sample 1 | 1.3946 | 2.3686 | missed on the schematic |
 | \|comparator offset\| with the code trimmed at 27 C and 1.2 V at the sample's process, read at each supply and temperature | at most 4 | 3.1875 | mV | tt temp=-25 vdd=1.32 sample 1 | 0.0625 | 3.1875 | met on the schematic |
 | from the flush line crossing VDD/2 at the far end of the array until V1 and V2 are both below 10 mV | at most 5 | 0.6506 | ns | slow | 0.2855 | 0.6506 | met on the schematic |
 | analog supply power reading one pair every cycle at 10 MHz with 50 ns evaluation (1 pJ per bit) | at most 10 | 4.8111 | uW | tt | 4.8111 | 4.8111 | met on the schematic |
 | analog supply current with all challenges low and the clock stopped, taken from a transient | at most 100 | 34.121 | nA | fast | 34.121 | 34.121 | met on the schematic |
-| mean inter-die Hamming distance over 500 model dies, with the model's parameters from block simulations at this corner | at least 45, at most 55 |  | % |  |  |  | not measured |
-| worst over pairs of \|dV(model) - dV(transistors)\| / max(2 mV, 10% of \|dV(transistors)\|), same dies | at most 1 | 0.7823 |  | tt sample 2 | 0.6266 | 0.7823 | met on the schematic |
+| mean inter-die Hamming distance over 500 model dies, with the model's parameters from block simulations at this corner | at least 45, at most 55 | 49.986 | % | fs_hot | 49.986 | 49.997 | met on the schematic |
+| worst over pairs of \|dV(model) - dV(transistors)\| / max(2 mV, 10% of \|dV(transistors)\|), same dies | at most 1 | 0.7822 |  | tt sample 2 | 0.6264 | 0.7822 | met on the schematic |
 | failed checks of the self-checking Icarus bench of the trim FSM around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | logic outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -54,25 +54,22 @@ From `signoff run signoff/sawgrass.toml` at commit 1320e56, 2026-12-25 17:14 UTC
 | \|transient - array deck\| delay from the selected CH's half rise to FL's fall at the array's far end (VDD/2), each the mean over the 32 reads of the die's response (one read's delay scatters with the time step) | at most 0.05 | 0.3431 | ns | slow sample 1 | 0.3315 | 0.3431 | missed on the schematic |
 <!-- end results -->
 
-The table comes from the clean-clone run of commit 1320e56 (`bash .ci/run` with an empty HOME,
-2026-12-25, 92 minutes on 8 cores and 718 core-minutes, `docs/records/ci_cost.md`): SIGNOFF FAIL on
+The table comes from the clean-clone run of commit e27ab8a (`bash .ci/run` with an empty HOME,
+2026-12-26, 128 minutes on 8 cores and 996 core-minutes, `docs/records/ci_cost.md`): SIGNOFF OPEN on
 `signoff/sawgrass.toml` and SIGNOFF PASS on `signoff/cmp_core.toml`, whose drawn core is extracted and
-simulated in every row here too. flips, masked and uniqueness gave no value there: that commit's noise
-bench failed on 9 of 24 enrolment dies and in the hd bench at the kit's fs and sf corners
-(`docs/failures.md`). The commits after it put the noise bench back to its earlier version, give the model
-parameters' timing deck its FL decision from the clock's inverse through a kit inverter (its operating
-point failed at sf, −25 °C, 1.08 V with the replayed pulse), and change documents; flips, masked and uniqueness
-were rerun on their own after that, not in a whole clean-clone run: enrolment dies 1 to 4 at slow
-and fast with no flip and 18.75 and 19.53 % masked (`signoff sim signoff/sawgrass.toml enrol --corner
-slow,fast --samples 4`), and hd at all five corners, 49.99 to 50.00 % (2026-12-25). Of the rows that ran,
-function, settle, running_dv and running_fl are missed and listed in `signoff/pending` with their
-causes: the latch's reset now waits for FL, so the buses start from FL's own kick (the kick row), and
-the benches measured against the running circuit show where the array deck, the settle deck, the
-search through the test path and the latch decks still start elsewhere. The stretch row on the
-masked fraction was not measured there. line_fire, kick, running_dv and running_fl are the project's
-own rows, as is the drawn core's decision row (in `signoff/cmp_core.toml`). The planted faults
-(cell_bulk_on_source, majority_two_of_five, tail_gate_on_dn, reset_on_wrong_node) were each caught.
-The "schematic" in the status column names the array and drivers; cmp_core is its extraction.
+simulated in every row here too. Every row ran. function, settle, running_dv and running_fl are missed,
+with the same figures as in the clean-clone run of commit 1320e56, and are listed in `signoff/pending`
+with their causes: the latch's reset waits for FL, so the buses start from FL's own kick (the kick
+row), and the benches measured against the running circuit show where the array deck, the settle
+deck, the search through the test path and the latch decks still start elsewhere. The stretch row on
+the masked fraction is missed (18.4 to 19.5 % against 15 %); a stretch row gates nothing. line_fire,
+kick, running_dv and running_fl are the project's own rows, as is the drawn core's decision row (in
+`signoff/cmp_core.toml`). The planted faults (cell_bulk_on_source, majority_two_of_five,
+tail_gate_on_dn, reset_on_wrong_node) were each caught. The run took 128 minutes, past the
+120 minutes in which a landing's CI must end; the chip, trim, settle, kick, line-fire and flush
+benches and cmp_core's benches, whose decks are those of the run of commit 1320e56, each ran 1.3 to
+1.6 times as long as there (`signoff/pending`, ci_cost). The "schematic" in the status column
+names the array and drivers; cmp_core is its extraction.
 Nothing here is signed off.
 
 ## Set-up and use

@@ -261,24 +261,27 @@ model_offset). The record, with every die, is `docs/records/model_enrol.md` (202
 
 ## Bench run times
 
-From the clean-clone run of commit c33f47f (`bash .ci/run`, 2026-12-25, 71 minutes on 8 cores and 553
+From the clean-clone run of commit e27ab8a (`bash .ci/run`, 2026-12-26, 128 minutes on 8 cores and 996
 core-minutes of CPU, both configurations side by side), written by `tools/bench_cost.py` into
 `docs/records/ci_cost.md`:
 
 | bench | runs in a sign-off | core-minutes | longest run |
 |---|---|---|---|
-| chip | 6 (3 corners × 2 dies) | 228 | 47 min |
-| enrol | 24 (3 corners × 8 dies) | 166 | 10 min |
-| trim, the search through the test path | 216 | 124 | 1.0 min |
-| trim on the drawn core alone (cmp_core configuration) | 54 | 42 | 1.4 min |
-| decision (cmp_core configuration) | 14 | 8.3 | 0.8 min |
-| settle | 8 (slow) | 9.9 | 1.3 min |
-| linefire | 9 | 9.6 | 1.4 min |
-| hd | 3 | 7.2 | 2.7 min |
-| agree | 2 | 1.6 | 0.8 min |
-| flow, fsm_tb | 1, 1 | 3.0 | 1.8 min |
-| flush, power, standby | 3, 1, 1 | 1.9 | under a minute |
+| chip | 6 (3 corners × 2 dies) | 363 | 72 min |
+| enrol | 24 (3 corners × 8 dies) | 292 | 19 min |
+| trim, the search through the test path | 216 | 232 | 1.7 min |
+| trim on the drawn core alone (cmp_core configuration) | 54 | 62 | 2.3 min |
+| decision (cmp_core configuration) | 14 | 13 | 1.5 min |
+| settle | 8 (slow) | 38 | 4.9 min |
+| linefire | 9 | 22 | 4.0 min |
+| hd | 5 | 19 | 4.2 min |
+| kick | 5 | 14 | 3.4 min |
+| agree | 2 | 3.1 | 1.6 min |
+| flow, fsm_tb | 1, 1 | 4.8 | 2.9 min |
+| flush, power, standby | 5, 1, 1 | 4.4 | 1.3 min |
 
-About 600 core-minutes in the run folders, against the 200 aimed at (DR-19, open, `signoff/pending`
-ci_cost); the whole-circuit transient at reltol 1e-4 is the largest part. `make model-enrol` takes
-about 40 minutes on three cores.
+About 1070 core-minutes in the run folders, against the 200 aimed at (DR-19, open, `signoff/pending`
+ci_cost); the whole-circuit transient at reltol 1e-4 is the largest part. The decks of chip, trim,
+settle, kick, linefire and flush are those of the clean-clone run of commit 1320e56 (2026-12-25, 92
+minutes, 718 core-minutes), and each took 1.3 to 1.6 times as long here as there. `make model-enrol`
+takes about 40 minutes on three cores.
