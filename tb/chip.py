@@ -321,7 +321,7 @@ def reference(vdd, temp, code):
     modes = die.modes(pairs)
     # the combined trim is the search through the die's own test path, as the trim bench's; the core's
     # own search at the replica level is printed beside it
-    code_ref, _, signature_cmp = search.run(vdd)
+    code_ref, _, signature_cmp = search.run_once(vdd)
     script = latch.Script(vdd)
     script.condition(vdd, temp)
     script.search("trim", replica)
@@ -415,7 +415,7 @@ def main():
     print(f"code = {code}")
     print(f"code_ref = {code_ref}")
     # the trim bench's own code, at 27 C and 1.2 V at this process, beside the transient's
-    print(f"code_trim = {code_ref if (vdd, temp) == TRIM else search.run(*TRIM, name='trim_path')[0]}")
+    print(f"code_trim = {code_ref if (vdd, temp) == TRIM else search.run_once(*TRIM, name='trim_path')[0]}")
     print(f"sig_cmp = {chip_cmp:.6f}")
     print(f"sig_cell = {chip_cell:.6f}")
     print(f"sig_cmp_ref = {ref_cmp:.6f}")

@@ -16,6 +16,8 @@ import latch  # noqa: E402
 import spice  # noqa: E402
 
 PAIRS = 32
+# supply and temperature of the enrolment's reads, the trim row's read conditions too
+GRID = [(vdd, temp) for vdd in (1.08, 1.2, 1.32) for temp in (-25, 27, 85)]
 # one cycle in test mode: a second moved the level by under 20 uV
 REPLICA_CYCLES = 1
 # 50 ns of evaluation as in operation; the latch is held in reset as the buses' load. fl_drv gets a
@@ -81,7 +83,9 @@ def array_deck(conditions, pairs=PAIRS, starts=False):
     bus against vrep at the sampling edge. With starts, each read's start too: the delay from the
     selected CH's half rise to FL's fall (VDD/2) and each bus's least level in the 10 ns after clk's rise."""
     vdd = conditions[0][0]
-    lines = [spice.head(["cmp_core", "puf_array", "ch_drv", "fl_drv"]),
+    # the header at the first condition, whatever the run's: every condition sets its own supply and
+    # temperature, and benches of other conditions then run the same deck for the same die
+    lines = [spice.head(["cmp_core", "puf_array", "ch_drv", "fl_drv"], vdd=vdd, temp=conditions[0][1]),
              "* prefix of sawgrass_top",
              "xcmp v1 v2 clkl lo lo lo lo lo lo test outp outn vdd 0 cmp_core",
              "xarray " + " ".join(f"ch{k}" for k in range(PAIRS)) + " chr chr_en tgb fl test v1 v2 vdd 0 puf_array"]
@@ -231,12 +235,13 @@ def parse_starts(text, conditions):
     return starts
 
 
-def read_array(conditions, name="array", starts=False):
+def read_array(conditions, name="array", starts=False, once=False):
     """Pair differences and common modes, replica levels and the array's signature; with starts, also
-    each read's start (parse_starts) as a fourth item.
+    each read's start (parse_starts) as a fourth item. With once, a deck already run in this sign-off
+    for the same die is read from its log (spice.run_once).
 
     Prints the test-mode levels (V1 - V2 and each bus against vrep) of every condition."""
-    found, text = spice.run(name, array_deck(conditions, starts=starts))
+    found, text = (spice.run_once if once else spice.run)(name, array_deck(conditions, starts=starts))
     signature, = spice.need(found, "sig_cell", where=name)
     drawn = set(re.findall(r"(?m)^\s*signature\s+\d+\s+(\S+)\s*$", text))
     if len(drawn) != 1 or abs(float(drawn.pop()) - signature) > 1e-9:
@@ -248,11 +253,12 @@ def read_array(conditions, name="array", starts=False):
     return reads, replicas, signature
 
 
-def replica_levels(conditions, name="replica"):
+def replica_levels(conditions, name="replica", once=False):
     """The die's replica level at each (vdd, temp): both buses in test mode at the sampling edge.
 
-    The array deck with no pair read, so the two test-mode cycles alone."""
-    found, text = spice.run(name, array_deck(conditions, pairs=0))
+    The array deck with no pair read, so its test-mode cycle alone; with once, read from the log of a
+    run of this sign-off that ran the same deck for the same die (spice.run_once)."""
+    found, text = (spice.run_once if once else spice.run)(name, array_deck(conditions, pairs=0))
     for index, cycle in UNFLUSHED.findall(text):
         raise DieFailed(f"condition {conditions[int(index)]}: no flush after cycle {cycle}")
     levels = parse_replicas(text, conditions)

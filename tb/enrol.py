@@ -18,7 +18,7 @@ import noise  # noqa: E402
 import search  # noqa: E402
 import spice  # noqa: E402
 
-GRID = [(vdd, temp) for vdd in (1.08, 1.2, 1.32) for temp in (-25, 27, 85)]
+GRID = die.GRID
 ENROL = GRID.index((1.2, 27))
 NOMINAL_STEP = 1.25e-3
 
@@ -52,11 +52,12 @@ def judge(reads, levels, noises, code, seed):
 
 def main():
     seed = spice.conditions()["seed"]
-    reads, replicas, signature_cell = die.read_array(GRID, name="array")
+    # the trim bench reads the same die's deck for its levels
+    reads, replicas, signature_cell = die.read_array(GRID, name="array", once=True)
     replica = replicas[ENROL]
 
-    # the code that the chip's own test path gives, as the trim bench's
-    code, _, signature_cmp = search.run(1.2, 27)
+    # the code that the chip's own test path gives; the trim bench reads the same die's search
+    code, _, signature_cmp = search.run_once(1.2, 27)
 
     # code +- 7 matters at enrolment alone; the other conditions read at the code
     codes = sorted({max(0, min(latch.CODES - 1, code + shift)) for shift in (-die.MARGIN, 0, die.MARGIN)})

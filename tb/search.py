@@ -55,7 +55,7 @@ def deck(supply, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def control(supply, name="trim"):
+def control(supply):
     """Six trials from the top bit; each prints its code, its answer and the buses at the sampling edge."""
     level = latch.DECIDED * supply
     fall = START + HIGH
@@ -79,7 +79,7 @@ def control(supply, name="trim"):
                   "meas tran bus1 find v(xtop.v1) at=edge", "meas tran bus2 find v(xtop.v2) at=edge",
                   "let middle = (bus1 + bus2) / 2", "let apart = bus1 - bus2",
                   f"echo path {bit} $&decision $&middle $&apart",
-                  f"if finish - fire > {latch.WINDOW:.4e}", f"echo undecided {name} {bit}", "end",
+                  f"if finish - fire > {latch.WINDOW:.4e}", f"echo undecided {bit}", "end",
                   "if decision > 0", f"let kept{bit} = 1", "end",
                   "destroy all"]
     return ".control\n" + "\n".join(lines) + "\n.endc\n"
@@ -111,7 +111,20 @@ def run(supply, temp=None, name="path"):
     """Code that the die's own test path gives at (supply, temp), its trials and the latch's signature."""
     # the header's reltol 1e-4, the whole-circuit transient's: at 1e-3 fast die 1 sat on a code boundary
     # and took 25 where the transient takes 26 (docs/failures.md)
-    found, text = spice.run(name, deck(supply, temp) + control(supply, name), title="trim search through the test path")
+    found, text = spice.run(name, deck(supply, temp) + control(supply), title="trim search through the test path")
+    return result(found, text, name)
+
+
+def result(found, text, name):
     signature, = spice.need(found, "sig_cmp", where=name)
     code, trials = parse(text)
     return code, trials, signature
+
+
+def run_once(supply, temp=None, name="path"):
+    """As run(), but read from the log of the first run of this sign-off to run the same deck (spice.run_once).
+
+    The enrolment and trim benches read the same dies, the trim bench each at nine conditions in run
+    folders of their own, and each needs the same search at 27 C and 1.2 V."""
+    found, text = spice.run_once(name, deck(supply, temp) + control(supply), title="trim search through the test path")
+    return result(found, text, name)

@@ -1,5 +1,7 @@
 """ngspice runs for the command benches: one deck, one process, one thread."""
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -114,6 +116,49 @@ def run(name, body, title=None):
     if done.returncode != 0 or bad:
         raise SimulationFailed(f"{deck}: ngspice failed ({bad.group(0).strip() if bad else f'exit {done.returncode}'}); see {name}.log")
     return values(text), text
+
+
+def key(body):
+    """Digest of a deck as ngspice reads it: its own lines without the include lines, then the text of each
+    included file in turn, comment lines left out (a run's header copy names its condition in its first
+    line, and its path names the run folder)."""
+    digest = hashlib.sha256()
+    for line in body.splitlines():
+        found = re.match(r'\.include "([^"]+)"\s*$', line)
+        if found:
+            text = Path(found.group(1)).read_text()
+            line = "\n".join(each for each in text.splitlines() if not each.startswith("*"))
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()[:24]
+
+
+def run_once(name, body, title=None):
+    """As run(), but a deck that a run of this sign-off has already run is read, not run again.
+
+    The first run to reach a deck runs it under a lock in the folder that holds the benches' folders
+    (shared/) and leaves its log there; the others wait on the lock and read that log into their own
+    folder. A failed run leaves no log, so the next one runs the deck itself."""
+    if "SIGNOFF_DIR" not in os.environ:
+        raise SimulationFailed("SIGNOFF_DIR is not set: run this bench through signoff")
+    where = folder()
+    shared = where.parent.parent / "shared"
+    shared.mkdir(exist_ok=True)
+    stem = shared / key(body)
+    with open(f"{stem}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = Path(f"{stem}.log")
+        if done.exists():
+            text = done.read_text()
+            (where / f"{name}.sp").write_text(f"* {title or name}\n{body}\n.end\n")
+            (where / f"{name}.log").write_text(text)
+            print(f"{name}: the log of {Path(f'{stem}.from').read_text().strip()}, the same deck")
+            return values(text), text
+        found, text = run(name, body, title)
+        Path(f"{stem}.from").write_text(f"{where.parent.name}/{where.name}\n")
+        partial = Path(f"{stem}.log.{os.getpid()}")
+        partial.write_text(text)
+        partial.rename(done)
+        return found, text
 
 
 def need(found, *names, where=""):

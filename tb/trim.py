@@ -4,8 +4,8 @@ gives at the row's condition.
 With the argument `path` the search runs the whole die in test mode (tb/search.py), so its code is the one
 the chip picks; without it, the drawn core's own configuration searches on cmp_core alone with its
 inputs at the die's replica level, as a trim of the core by itself would. The levels are both buses in test mode, where they sit at the replica's output: through the path, the
-search's own at 27 C and 1.2 V; elsewhere an array deck of the same die (cmp_core and puf_array in the
-order of sawgrass_top). The raw offset, printed at 27 C and 1.2 V, is
+search's own at 27 C and 1.2 V, and elsewhere the enrolment's array deck of the same die; without it, an
+array deck of the same die (cmp_core and puf_array in the order of sawgrass_top). The raw offset, printed at 27 C and 1.2 V, is
 the threshold at code 32 with th on, which is code 31.5.
 """
 
@@ -29,14 +29,24 @@ def main(argv):
     home = here == HOME
     if through_path:
         # the search's own buses in test mode at the sampling edge are the replica level at 27 C and 1.2 V;
-        # an array deck gives it only at the read's condition
-        code, trials, path_signature = search.run(*HOME)
+        # elsewhere the enrolment's array deck of the same die gives it, in the cycle after its 32 reads.
+        # the nine runs of a die and the enrolment share both decks (spice.run_once)
+        code, trials, path_signature = search.run_once(*HOME)
         trim_level = statistics.fmean(level for _, _, level, _ in trials)
-        read_level = trim_level if home else die.replica_levels([here])[0]
-    else:
+        if home:
+            read_level = trim_level
+        elif here in die.GRID:
+            _, replicas, _ = die.read_array(die.GRID, name="array", once=True)
+            read_level = replicas[die.GRID.index(here)]
+        else:
+            raise die.DieFailed(f"{here} is not a condition of the enrolment's grid")
+    elif here in die.GRID:
+        # the nine runs of a die share one replica deck over the grid
         code, trials, path_signature = None, [], None
-        levels = die.replica_levels([HOME] if home else [HOME, here])
-        trim_level, read_level = levels[0], levels[-1]
+        levels = die.replica_levels(die.GRID, once=True)
+        trim_level, read_level = levels[die.GRID.index(HOME)], levels[die.GRID.index(here)]
+    else:
+        raise die.DieFailed(f"{here} is not a condition of the enrolment's grid")
 
     script = latch.Script(HOME[0])
     script.condition(*HOME)

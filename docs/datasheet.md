@@ -156,6 +156,10 @@ and +5.3 mV at tt, slow and fast), positive on every die; the drawing adds about
 (`signoff/pending`, drawn_offset). The trim bench searches through the die's own test path, the
 code that the chip picks, and reads the offset at that code at the nine supply and temperature
 points: −2.94 to +1.94 mV (σ 1.05 mV over 216 runs), the largest at fast die 8 at 85 °C and 1.32 V.
+In that run each point was read at the level of a replica deck of its own. The bench now reads it at the
+replica level that the enrolment's array deck of the same die gives there, in the cycle after its 32
+reads; this moved the level by up to 0.33 mV and left each of the 18 offsets of tt dies 1 and 2
+unchanged (`signoff sim signoff/sawgrass.toml trim --corner tt --samples 2`, 2026-12-26).
 The limit is ±4 mV. The core's own search at the replica level gives the same code on 10 of the 24
 dies and differs by one or two codes on the rest, most often one higher; the whole-circuit transient sat within one code of the
 test path on the six function dies (`signoff/pending`, trim_mode_offset).

@@ -480,3 +480,24 @@ inverter left the array deck unsolved at slow on dies 3 and 4 (hand runs of 2026
 keeps the drive with which it converged at every corner run: the array deck the replayed pulse, the
 timing deck the inverter; both set FL at the clock's fall and clear it at its rise through fl_drv's
 own NOR, as the circuit does.
+
+## The sign-off ran past CI's two hours
+The clean-clone run of commit e27ab8a took 128 minutes on 8 cores and 996 core-minutes, and the
+landing's CI of the same commit was stopped at its 120 minutes. Its decks were those of a run of 92
+minutes and 718 core-minutes; the machine ran each bench 1.3 to 1.6 times as long, and the work,
+about 125 minutes of 8 cores, left no margin. A quarter of it was the same simulation run again: the
+trim bench ran the search through the test path at 27 °C and 1.2 V in each of a die's nine runs, one
+a read condition, and the enrolment ran it once more, 240 searches of about a minute for 24 dies,
+each run also ran a replica deck for its level, and the drawn core's trim ran the replica deck at
+27 °C and 1.2 V in each of its 54 runs. A deck that several runs of one sign-off need for the same die
+now runs once (`tb/spice.py`, run_once): the first run to reach it runs it under a lock in the folder
+of the bench folders and leaves its log there, and the others wait on the lock and read that log. The
+key is the deck's text with the text of every file that it includes, comment lines left out, so a run
+folder's path and its header's first line do not count, and a seed, corner or netlist does. The trim
+bench takes the die's search from the enrolment's run and its level at each condition from the
+enrolment's array deck (the level after the deck's 32 reads in place of a flushed start, up to
+0.33 mV higher, with every offset of tt dies 1 and 2 unchanged), and the chip bench its searches at
+27 °C and 1.2 V from the same log. The trim bench's cells are listed in the enrolment's order, and
+the array deck's header is that of its first condition (each condition sets its own supply and
+temperature), so that the decks are the same text; the enrolment's 576 reads of tt dies 1 and 2 were
+the same to the last printed digit with that header.
