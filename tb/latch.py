@@ -36,6 +36,11 @@ STEP = "60p"
 # latch's dp node as it fired, so a deck that stops so is run again at 60 ps
 LONGEST = "300p"
 FALLBACK = "60p"
+# ngspice starts each decision's operating point from the last decision's end, so a deck can fail an
+# operating point that converges from a fresh start (slow die 7 at -25 C and 1.32 V, 1.25 mV from its
+# threshold after a decided trial); such a deck is run once more with gmin at GMIN
+OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
+GMIN = "1e-11"
 # a run stops once one output passes 0.8 of the supply; the answer counts only when the
 # outputs then differ by more than UNDECIDED (0.86 V or more at 1.08 V when settled)
 DECIDED = 0.8
@@ -245,16 +250,24 @@ def run(name, supply, vcm, script):
 
 
 def run_text(name, supply, vcm, script):
-    """One deck of decisions: (values, log text). A deck that stops with 'timestep too small' is run once
-    more at FALLBACK, the step whose decisions the 300 ps ones reproduced; a second failure fails the run."""
+    """One deck of decisions: (values, log text). A deck whose operating point fails is run once more with
+    gmin at GMIN; one that stops with 'timestep too small' otherwise, at FALLBACK, the step whose decisions
+    the 300 ps ones reproduced. A second failure fails the run."""
     body = bench(supply, vcm) + script.text()
     try:
         found, text = spice.run(name, body)
     except spice.SimulationFailed as failure:
-        if "timestep too small" not in str(failure).lower():
+        where = os.environ.get("SIGNOFF_DIR")
+        log = Path(where, f"{name}.log") if where else None
+        said = str(failure) + "\n" + (log.read_text(errors="replace") if log and log.exists() else "")
+        if OP_FAILED.search(said):
+            print(f"{name}: an operating point failed; run again with gmin at {GMIN}")
+            found, text = spice.run(name + "_gmin", body.replace(".control\n", f".option gmin={GMIN}\n.control\n", 1))
+        elif "timestep too small" in said.lower():
+            print(f"{name}: 'timestep too small' at a {LONGEST} step; run again at {FALLBACK}")
+            found, text = spice.run(name + "_fine", re.sub(rf"(?m)^(tran {STEP} \S+ 0) {LONGEST}$", rf"\1 {FALLBACK}", body))
+        else:
             raise
-        print(f"{name}: 'timestep too small' at a {LONGEST} step; run again at {FALLBACK}")
-        found, text = spice.run(name + "_fine", re.sub(rf"(?m)^(tran {STEP} \S+ 0) {LONGEST}$", rf"\1 {FALLBACK}", body))
     return found, text
 
 

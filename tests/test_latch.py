@@ -151,3 +151,37 @@ def test_the_fallback_step_replaces_every_transient_step(monkeypatch):
     script.decide()
     latch.run_text("t", 1.2, 0.4, script)
     assert bodies[1].count(f" 0 {latch.FALLBACK}\n") == 2 and f" 0 {latch.LONGEST}\n" not in bodies[1]
+
+
+def test_a_failed_operating_point_runs_again_with_a_larger_gmin(monkeypatch, tmp_path):
+    bodies = []
+
+    def run(name, body):
+        bodies.append(body)
+        if len(bodies) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise latch.spice.SimulationFailed("ngspice failed (Error)")
+        return {}, ""
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(latch, "bench", lambda supply, vcm: "")
+    monkeypatch.setattr(latch.spice, "run", run)
+    script = latch.Script(1.2)
+    script.decide()
+    latch.run_text("t", 1.2, 0.4, script)
+    assert bodies[1].startswith(f".option gmin={latch.GMIN}\n.control\n")
+    assert f" 0 {latch.LONGEST}\n" in bodies[1]
+
+
+def test_any_other_failure_is_not_run_again(monkeypatch, tmp_path):
+    def run(name, body):
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt: xcore\n")
+        raise latch.spice.SimulationFailed("ngspice failed (Error)")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(latch, "bench", lambda supply, vcm: "")
+    monkeypatch.setattr(latch.spice, "run", run)
+    script = latch.Script(1.2)
+    script.decide()
+    with pytest.raises(latch.spice.SimulationFailed):
+        latch.run_text("t", 1.2, 0.4, script)

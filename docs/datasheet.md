@@ -96,7 +96,7 @@ and the SR latch are schematics with junction areas and estimated wire loads.
 | quantity | figure | bench, corner and run |
 |---|---|---|
 | replica level at 27 °C, 1.2 V | 244 and 259 mV (ss), 392 and 409 mV (tt), 534 and 553 mV (ff), dies 1 and 2 | trim, `signoff sim signoff/cmp_core.toml trim --corner tt,slow,fast --samples 2 --at vdd=1.2 --at temp=27` (2026-12-25, the core's own search) |
-| replica level at 85 °C, 1.32 V, fast | 697 to 717 mV | trim, `signoff sim signoff/sawgrass.toml trim --corner slow,fast --samples 2 --at vdd=1.08,1.2,1.32 --at temp=-25,27,85` (2026-12-25, the search through the test path) |
+| replica level at 85 °C, 1.32 V, fast | 697 to 717 mV | trim, `signoff sim signoff/sawgrass.toml trim --corner slow,fast --samples 2 --at vdd=1.08,1.2,1.32 --at temp=-25,27,85` (2026-12-25, the search through the test path, each level from a replica deck of its own) |
 | trim step at the replica level, 27 °C, 1.2 V | 1.246 and 1.228 mV (ss), 1.308 and 1.277 mV (tt), 1.265 and 1.215 mV (ff), dies 1 and 2, all inside 1.25 mV ± 5 % | trim, the run of the replica level's row |
 | span, half of thr63 − thr0 | 38.3 to 41.2 mV | same run |
 | raw offset (threshold at code 31.5), 27 °C, 1.2 V | 5.9 and 6.9 mV (ss), 5.6 and 6.4 mV (tt), 5.1 and 5.9 mV (ff); +3.9 mV on the nominal die, −2.4 mV on its schematic (`signoff/pending`, drawn_offset) | same run, and `--samples 0` with and without `--schematic` |

@@ -501,3 +501,13 @@ enrolment's array deck (the level after the deck's 32 reads in place of a flushe
 the array deck's header is that of its first condition (each condition sets its own supply and
 temperature), so that the decks are the same text; the enrolment's 576 reads of tt dies 1 and 2 were
 the same to the last printed digit with that header.
+
+## A latch deck's operating point failed after a decided trial
+In the clean-clone run of commit 15eee2a the trim deck of slow die 7 at −25 °C and 1.32 V stopped at
+its sixth trial, 1.25 mV from the threshold: gmin stepping, source stepping and the transient start
+all failed on the latch's dp node. ngspice starts each trial's operating point from the end of the
+trial before it, where the latch had decided; the same trial run first in its deck converged. The read
+level of that run had moved by 0.3 mV (the enrolment's array deck in place of a replica deck of its
+own), enough to change the path. A latch deck whose operating point fails is now run once more with
+gmin at 1e-11 S in place of 1e-12 S; that deck then gave the threshold of the run of commit e27ab8a
+(−1.1875 mV, hand run of the failed deck, 2026-12-26). A deck that fails again fails its run.
