@@ -27,7 +27,7 @@ reads each pair at the trim code plus and minus seven steps for enrolment maskin
 ## Results
 
 <!-- results: written by tools/results_table.py from signoff's spec/table.md; do not edit by hand -->
-From `signoff run signoff/sawgrass.toml` at commit e27ab8a, 2026-12-26 04:48 UTC: verdict SIGNOFF OPEN.
+From `signoff run signoff/sawgrass.toml` at commit 1289139, 2026-12-26 10:41 UTC: verdict SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,22 +54,23 @@ From `signoff run signoff/sawgrass.toml` at commit e27ab8a, 2026-12-26 04:48 UTC
 | \|transient - array deck\| delay from the selected CH's half rise to FL's fall at the array's far end (VDD/2), each the mean over the 32 reads of the die's response (one read's delay scatters with the time step) | at most 0.05 | 0.3431 | ns | slow sample 1 | 0.3315 | 0.3431 | missed on the schematic |
 <!-- end results -->
 
-The table comes from the clean-clone run of commit e27ab8a (`bash .ci/run` with an empty HOME,
-2026-12-26, 128 minutes on 8 cores and 996 core-minutes, `docs/records/ci_cost.md`): SIGNOFF OPEN on
+The table comes from the clean-clone run of commit 1289139 (`bash .ci/run` with an empty HOME,
+2026-12-26, 78 minutes on 8 cores and 611 core-minutes, `docs/records/ci_cost.md`): SIGNOFF OPEN on
 `signoff/sawgrass.toml` and SIGNOFF PASS on `signoff/cmp_core.toml`, whose drawn core is extracted and
 simulated in every row here too. Every row ran. function, settle, running_dv and running_fl are missed,
-with the same figures as in the clean-clone run of commit 1320e56, and are listed in `signoff/pending`
-with their causes: the latch's reset waits for FL, so the buses start from FL's own kick (the kick
-row), and the benches measured against the running circuit show where the array deck, the settle
-deck, the search through the test path and the latch decks still start elsewhere. The stretch row on
-the masked fraction is missed (18.4 to 19.5 % against 15 %); a stretch row gates nothing. line_fire,
-kick, running_dv and running_fl are the project's own rows, as is the drawn core's decision row (in
-`signoff/cmp_core.toml`). The planted faults (cell_bulk_on_source, majority_two_of_five,
-tail_gate_on_dn, reset_on_wrong_node) were each caught. The run took 128 minutes, past the
-120 minutes in which a landing's CI must end; the chip, trim, settle, kick, line-fire and flush
-benches and cmp_core's benches, whose decks are those of the run of commit 1320e56, each ran 1.3 to
-1.6 times as long as there (`signoff/pending`, ci_cost). The "schematic" in the status column
-names the array and drivers; cmp_core is its extraction.
+with the same figures as in the clean-clone runs of commits 1320e56 and e27ab8a, and are listed in
+`signoff/pending` with their causes: the latch's reset waits for FL, so the buses start from FL's own
+kick (the kick row), and the benches measured against the running circuit show where the array deck,
+the settle deck, the search through the test path and the latch decks still start elsewhere. The
+stretch row on the masked fraction is missed (18.4 to 19.5 % against 15 %); a stretch row gates
+nothing. line_fire, kick, running_dv and running_fl are the project's own rows, as is the drawn core's
+decision row (in `signoff/cmp_core.toml`). The planted faults (cell_bulk_on_source,
+majority_two_of_five, tail_gate_on_dn, reset_on_wrong_node) were each caught. The trim bench now reads
+its level at each condition from the enrolment's array deck of the same die, which moved 4 of its 216
+offsets by one bisection step (0.125 mV) against the run of commit e27ab8a. The run's cost still
+depends on the machine's speed: at the speed of the run of commit e27ab8a (128 minutes) it would take
+about 100 minutes (`signoff/pending`, ci_cost). The "schematic" in the status column names the array
+and drivers; cmp_core is its extraction.
 Nothing here is signed off.
 
 ## Set-up and use

@@ -159,7 +159,9 @@ points: −2.94 to +1.94 mV (σ 1.05 mV over 216 runs), the largest at fast die 
 In that run each point was read at the level of a replica deck of its own. The bench now reads it at the
 replica level that the enrolment's array deck of the same die gives there, in the cycle after its 32
 reads; this moved the level by up to 0.33 mV and left each of the 18 offsets of tt dies 1 and 2
-unchanged (`signoff sim signoff/sawgrass.toml trim --corner tt --samples 2`, 2026-12-26).
+unchanged (`signoff sim signoff/sawgrass.toml trim --corner tt --samples 2`, 2026-12-26), and moved 4
+of the 216 offsets by one bisection step (0.125 mV) in the clean-clone run of commit 1289139 against
+that of commit e27ab8a.
 The limit is ±4 mV. The core's own search at the replica level gives the same code on 10 of the 24
 dies and differs by one or two codes on the rest, most often one higher; the whole-circuit transient sat within one code of the
 test path on the six function dies (`signoff/pending`, trim_mode_offset).
@@ -265,27 +267,31 @@ model_offset). The record, with every die, is `docs/records/model_enrol.md` (202
 
 ## Bench run times
 
-From the clean-clone run of commit e27ab8a (`bash .ci/run`, 2026-12-26, 128 minutes on 8 cores and 996
+From the clean-clone run of commit 1289139 (`bash .ci/run`, 2026-12-26, 78 minutes on 8 cores and 611
 core-minutes of CPU, both configurations side by side), written by `tools/bench_cost.py` into
 `docs/records/ci_cost.md`:
 
 | bench | runs in a sign-off | core-minutes | longest run |
 |---|---|---|---|
-| chip | 6 (3 corners × 2 dies) | 363 | 72 min |
-| enrol | 24 (3 corners × 8 dies) | 292 | 19 min |
-| trim, the search through the test path | 216 | 232 | 1.7 min |
-| trim on the drawn core alone (cmp_core configuration) | 54 | 62 | 2.3 min |
-| decision (cmp_core configuration) | 14 | 13 | 1.5 min |
-| settle | 8 (slow) | 38 | 4.9 min |
-| linefire | 9 | 22 | 4.0 min |
-| hd | 5 | 19 | 4.2 min |
-| kick | 5 | 14 | 3.4 min |
-| agree | 2 | 3.1 | 1.6 min |
-| flow, fsm_tb | 1, 1 | 4.8 | 2.9 min |
-| flush, power, standby | 5, 1, 1 | 4.4 | 1.3 min |
+| chip | 6 (3 corners × 2 dies) | 268 | 54 min |
+| enrol | 24 (3 corners × 8 dies) | 235 | 12 min |
+| trim, the search through the test path | 216 | 31 | 0.7 min |
+| trim on the drawn core alone (cmp_core configuration) | 54 | 41 | 1.6 min |
+| decision (cmp_core configuration) | 14 | 8.5 | 0.9 min |
+| settle | 8 (slow) | 29 | 3.9 min |
+| linefire | 9 | 15 | 2.8 min |
+| hd | 5 | 14 | 3.0 min |
+| kick | 5 | 9.0 | 2.2 min |
+| agree | 2 | 2.5 | 1.2 min |
+| flow, fsm_tb | 1, 1 | 3.3 | 2.1 min |
+| flush, power, standby | 5, 1, 1 | 3.1 | 0.9 min |
 
-About 1070 core-minutes in the run folders, against the 200 aimed at (DR-19, open, `signoff/pending`
-ci_cost); the whole-circuit transient at reltol 1e-4 is the largest part. The decks of chip, trim,
-settle, kick, linefire and flush are those of the clean-clone run of commit 1320e56 (2026-12-25, 92
-minutes, 718 core-minutes), and each took 1.3 to 1.6 times as long here as there. `make model-enrol`
+About 660 core-minutes in the run folders, against the 200 aimed at (DR-19, open, `signoff/pending`
+ci_cost); the whole-circuit transient at reltol 1e-4 and the enrolment's array deck at nine conditions
+are most of it. A deck that several runs of one sign-off need for the same die runs once and the others
+read its log: the search through the test path (once a die, in place of ten times), the enrolment's
+array deck for the trim bench's levels, and one replica deck over the grid for the drawn core's trim.
+The trim times hold the waits for those decks. In the run of commit e27ab8a (128 minutes, 996
+core-minutes) the machine ran the unchanged chip, enrolment and settle simulations 1.25 to 1.36 times
+as long as here. `make model-enrol`
 takes about 40 minutes on three cores.

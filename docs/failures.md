@@ -500,7 +500,10 @@ enrolment's array deck (the level after the deck's 32 reads in place of a flushe
 27 °C and 1.2 V from the same log. The trim bench's cells are listed in the enrolment's order, and
 the array deck's header is that of its first condition (each condition sets its own supply and
 temperature), so that the decks are the same text; the enrolment's 576 reads of tt dies 1 and 2 were
-the same to the last printed digit with that header.
+the same to the last printed digit with that header. The clean-clone run of commit 1289139 took 78
+minutes and 611 core-minutes, the trim bench 31 core-minutes against 232; the same chip, enrolment and
+settle simulations ran 1.25 to 1.36 times as long in the run of commit e27ab8a, so at that machine's
+speed the run would take about 100 minutes (`signoff/pending`, ci_cost).
 
 ## A latch deck's operating point failed after a decided trial
 In the clean-clone run of commit 15eee2a the trim deck of slow die 7 at −25 °C and 1.32 V stopped at

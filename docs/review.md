@@ -38,7 +38,7 @@ The sign-off run named as "the sign-off run" is the one of the README's table of
 | DR-16 step and span at the real level | input pair 2.4/1.5 µm, DAC units 0.15/0.19 µm, no integration MIM: the drawn wiring of p and q is the integration capacitance | trim bench prints `step_mv` and `span_mv` at the replica level | on the drawn core 1.31 to 1.34 mV (ss), 1.28 to 1.32 mV (tt), 1.18 to 1.23 mV (ff) on two dies (DR-1's run): mostly inside 1.25 mV ± 5 %, with one die at ss and one at ff just outside; open |
 | DR-17 flush before the decision | FL = NOR(clk, NOR(outp, outn)): the flush is released by the decision | flush bench prints `fl_margin_ns` (outputs split to FL rising) at every corner and hot at each supply | shown: FL rises 0.45 to 0.83 ns after the first output crosses half the supply, at tt, slow, fast and hot at each supply (flush runs of 2026-12-24); the array and settle decks hold the latch in reset for cost and take FL from fl_drv on a replayed decision (DR-31) |
 | DR-18 raw offset σ | input pair 3.6 µm² each, PMOS cross pair 3/0.6 µm, NMOS cross pair 1/0.3 µm | trim bench prints `vos_raw_mv` at the real level | open: 3.2 mV over eight dies in the hand-run sizing decks (not kept); on the drawn core −4.3 to +1.8 mV over two dies a corner, not yet eight |
-| DR-19 CI cost | longest rows first; decision transients at a 300 ps step (every decision as at 60 ps); KLU in the array, replica and settle decks (same reads to 1 µV); one test-mode cycle in the replica deck; the settle deck without stdcell buffers and ch_drv input stages; narrower bisection spans at the same resolution; a deck that several runs of one sign-off need for the same die runs once and the others read its log (`tb/spice.py` run_once: the search through the test path for the enrolment, trim and chip benches, the enrolment's array deck for the trim bench's levels, one replica deck over the grid for the drawn core's trim) | each bench's core-minutes and the wall time of the clean-clone run, in the datasheet | open: about 760 core-minutes and 91 minutes on 8 cores in the clean-clone run of commit 9463b49, and about 650 and 78 minutes in that of commit 320cd4c (docs/records/ci_cost.md), against 200; an enrolment die is 10 to 16 minutes, three quarters of it the array deck at nine conditions, whose extracted core held in reset costs as much as the rest |
+| DR-19 CI cost | longest rows first; decision transients at a 300 ps step (every decision as at 60 ps); KLU in the array, replica and settle decks (same reads to 1 µV); one test-mode cycle in the replica deck; the settle deck without stdcell buffers and ch_drv input stages; narrower bisection spans at the same resolution; a deck that several runs of one sign-off need for the same die runs once and the others read its log (`tb/spice.py` run_once: the search through the test path for the enrolment, trim and chip benches, the enrolment's array deck for the trim bench's levels, one replica deck over the grid for the drawn core's trim) | each bench's core-minutes and the wall time of the clean-clone run, in the datasheet | open: 611 core-minutes and 78 minutes on 8 cores in the clean-clone run of commit 1289139, against 996 and 128 minutes in that of commit e27ab8a, whose machine ran the same simulations 1.25 to 1.36 times as long (docs/records/ci_cost.md), against 200; the whole-circuit transients (268) and the enrolment (235, three quarters of each die the array deck at nine conditions, whose extracted core held in reset costs as much as the rest) are most of it |
 
 ## Review of the landing of the drawn core, the model and the flow
 
