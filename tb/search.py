@@ -107,14 +107,6 @@ def parse(text):
     return code, [(bit, *trials[bit]) for bit in order]
 
 
-def run(supply, temp=None, name="path"):
-    """Code that the die's own test path gives at (supply, temp), its trials and the latch's signature."""
-    # the header's reltol 1e-4, the whole-circuit transient's: at 1e-3 fast die 1 sat on a code boundary
-    # and took 25 where the transient takes 26 (docs/failures.md)
-    found, text = spice.run(name, deck(supply, temp) + control(supply), title="trim search through the test path")
-    return result(found, text, name)
-
-
 def result(found, text, name):
     signature, = spice.need(found, "sig_cmp", where=name)
     code, trials = parse(text)
@@ -122,9 +114,12 @@ def result(found, text, name):
 
 
 def run_once(supply, temp=None, name="path"):
-    """As run(), but read from the log of the first run of this sign-off to run the same deck (spice.run_once).
+    """Code that the die's own test path gives at (supply, temp), its trials and the latch's signature.
 
-    The enrolment and trim benches read the same dies, the trim bench each at nine conditions in run
-    folders of their own, and each needs the same search at 27 C and 1.2 V."""
+    The enrolment, trim and chip benches read the same dies, the trim bench each at nine conditions in
+    run folders of their own, and each needs the same search at 27 C and 1.2 V, so the deck runs once in
+    a sign-off and the other runs read its log (spice.run_once)."""
+    # the header's reltol 1e-4, the whole-circuit transient's: at 1e-3 fast die 1 sat on a code boundary
+    # and took 25 where the transient takes 26 (docs/failures.md)
     found, text = spice.run_once(name, deck(supply, temp) + control(supply), title="trim search through the test path")
     return result(found, text, name)
